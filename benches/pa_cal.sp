@@ -1,0 +1,31 @@
+pa_cal: whole amplifier, calibration at enable, then the latched code
+.include circuits/remit_pa.sp
+.include benches/pa_cal_save.inc
+.param freq=2.44e9
+
+* supply and 50 ohm ports
+vdd vdd 0 {vdd}
+vin src 0 sin(0 0.632 {freq})
+rs src rf_in 50
+rl rf_out 0 50
+
+* 100 MHz clock and controls, through 50 ohm with 200 ps edges
+vclk clk_src 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd})
+rrst rst_src rst_n 50
+ven en_src 0 pwl(0 0 20n 0 20.2n {vdd})
+ren en_src en 50
+
+xdut rf_in rf_out clk rst_n en done code0 code1 code2 vdd 0 remit_pa
+
+.options method=gear interp
+.tran 4p 500n 0 4p
+
+.control
+set num_threads=1
+set filetype=binary
+run
+write pa_cal.raw
+.endc
+.end

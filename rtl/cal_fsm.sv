@@ -1,0 +1,106 @@
+`timescale 1ns/1ps
+
+module cal_fsm (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [2:0] code,
+    output logic       trk_rst,
+    output logic       hold_en,
+    output logic       cmp_clk,
+    output logic       done
+);
+
+    // code 3 is the middle of the bank, so an uncalibrated amplifier
+    // sits near its nominal tuning while reset or before the first enable
+    localparam logic [2:0] RESET_CODE = 3'd3;
+
+    logic       en_meta, en_sync, en_last;
+    logic       running;
+    logic [4:0] step;
+    logic [2:0] best;
+    logic       window_open;
+    logic       trk_arm;
+    logic       strobe_window;
+    logic       strobe_arm;
+
+    wire [2:0] index = step[4:2];
+    wire [1:0] phase = step[1:0];
+
+    // rising-edge state
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta     <= 1'b0;
+            en_sync     <= 1'b0;
+            en_last     <= 1'b0;
+            running     <= 1'b0;
+            done        <= 1'b0;
+            step        <= 5'd0;
+            best        <= RESET_CODE;
+            code        <= RESET_CODE;
+            hold_en     <= 1'b0;
+            window_open <= 1'b0;
+            strobe_window <= 1'b0;
+        end else begin
+            en_meta     <= en;
+            en_sync     <= en_meta;
+            en_last     <= en_sync;
+            hold_en     <= 1'b0;
+            window_open <= 1'b0;
+            strobe_window <= running && en_last && phase == 2'd1;
+
+            if (!en_sync) begin
+                running <= 1'b0;
+                done    <= 1'b0;
+            end else if (!en_last) begin
+                running     <= 1'b1;
+                done        <= 1'b0;
+                step        <= 5'd0;
+                code        <= 3'd0;
+                window_open <= 1'b1;
+            end else if (running) begin
+                step <= step + 5'd1;
+
+                // the comparator was strobed half a clock ago and is still latched
+                if (phase == 2'd2 && (index == 3'd0 || cmp)) begin
+                    best    <= index;
+                    hold_en <= 1'b1;
+                end
+
+                if (phase == 2'd3) begin
+                    if (index == 3'd7) begin
+                        running <= 1'b0;
+                        done    <= 1'b1;
+                        code    <= best;
+                    end else begin
+                        code        <= index + 3'd1;
+                        window_open <= 1'b1;
+                    end
+                end
+            end
+        end
+    end
+
+    // falling-edge halves of the strobes
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trk_arm    <= 1'b0;
+            strobe_arm <= 1'b0;
+        end else begin
+            trk_arm    <= window_open;
+            strobe_arm <= strobe_window;
+        end
+    end
+
+    // reset pulse from mid clock 0 to the edge that starts clock 1, after hold has opened
+    assign trk_rst = trk_arm & window_open;
+
+    // The strobe is high for the first half of clock 2, so the comparator decides
+    // once and its set-reset latch holds the result for the edge that starts
+    // clock 3. Its reset kickback then settles for half a clock before hold_en
+    // closes, and never lands on a hold copy. No clock gate is used: a gate
+    // enabled in clock 2 would also fire on the edge that reads the result.
+    assign cmp_clk = strobe_window & ~strobe_arm;
+
+endmodule

@@ -1,0 +1,174 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
+
+from make_cases import write_raw  # noqa: E402
+from measure.pa_cal import needed_vectors, stress_devices  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+POST = os.path.join(ROOT, "scripts", "pa_cal_post.py")
+FREQ = 2.44e9
+VDD = 1.5
+STEP = 10e-12
+BEST = 3
+
+CELLS = """
+.subckt pa_core drv_in drv_out sw_gate drain vcas b0 b1 b2 vdd vss
+xsw mid sw_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=201 ps=201
+xcas drain vcas mid vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201
+.ends
+.subckt pa_passives rf_in drv_in drv_out sw_gate drain rf_out vcas vdrv vsw vdd vss
+.ends
+.subckt env_detector rf_out vdet idet trk_rst hold_en trk hold vdd vss
+.ends
+.subckt strongarm inp inn clk out vdd vss
+.ends
+.subckt beta_bias vdrv vsw vdet idet vdd vss
+xrep vsw vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+"""
+
+TOP = """* synthetic top level for the post-processor test
+.subckt remit_pa rf_in rf_out clk rst_n en done code0 code1 code2 vdd vss
+xcore drv_in drv_out sw_gate drain vcas code0 code1 code2 vdd vss pa_core
+xpass rf_in drv_in drv_out sw_gate drain rf_out vcas vdrv vsw vdd vss pa_passives
+xbias vdrv vsw vdet idet vdd vss beta_bias
+.ends
+"""
+
+
+def amplitude(code):
+    return 1.2 - 0.04 * (code - BEST) ** 2
+
+
+def current(code):
+    return 0.03 + 0.001 * code
+
+
+def waveforms(names):
+    time = np.arange(0, 500e-9 + STEP / 2, STEP)
+    phase = 2 * np.pi * FREQ * time
+    code = np.zeros(time.size, dtype=int)
+    for k in range(8):
+        code[time >= 40e-9 + 40e-9 * k] = k
+    code[time >= 360e-9] = BEST
+    enable = VDD * np.clip((time - 20e-9) / 0.1e-9, 0, 1)
+    done = VDD * np.clip((time - 370e-9) / 0.1e-9, 0, 1)
+
+    # amplitude and current follow the code with a 1 ns lag
+    target = np.array([amplitude(k) for k in code])
+    level = np.empty_like(target)
+    level[0] = target[0]
+    alpha = STEP / 1e-9
+    for n in range(1, time.size):
+        level[n] = level[n - 1] + alpha * (target[n] - level[n - 1])
+    supply = -np.array([current(k) for k in code])
+
+    vsw = np.full_like(time, 0.45)
+    gate = 0.55 + 1.0 * np.sin(phase)
+    signals = {
+        "v(rf_in)": 0.2 * np.sin(phase), "i(vin)": -0.002 * np.sin(phase),
+        "v(rf_out)": level * np.sin(phase) + 0.2 * level * np.sin(2 * phase),
+        "v(en)": enable, "v(done)": done, "v(vdd)": np.full_like(time, VDD), "i(vdd)": supply,
+        "v(xdut.sw_gate)": gate, "v(xdut.vsw)": vsw,
+        "v(xdut.drain)": 1.5 + 3.0 * np.sin(phase), "v(xdut.vcas)": np.full_like(time, VDD),
+        "v(xdut.xcore.mid)": 0.5 + 0.4 * np.sin(phase),
+    }
+    for i in range(3):
+        signals[f"v(code{i})"] = VDD * ((code >> i) & 1)
+    return time, [signals[name] for name in names]
+
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pa_cal")
+    (folder / "circuits").mkdir()
+    (folder / "circuits" / "remit_pa.sp").write_text(TOP)
+    (folder / "cells.spice").write_text(CELLS)
+    devices = stress_devices([str(folder / "cells.spice"), str(folder / "circuits" / "remit_pa.sp")])
+    names = needed_vectors(devices)
+    time, columns = waveforms(names)
+    write_raw(str(folder / "pa_cal.raw"), "synthetic pa_cal record", ["time"] + names, [time] + columns)
+    return folder, names, time, columns
+
+
+def post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), SIGNOFF_FREQ=str(FREQ),
+               SIGNOFF_CORNER="tt")
+    return subprocess.run([sys.executable, POST], cwd=folder, env=env, capture_output=True, text=True)
+
+
+def figures(output):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in output.splitlines() if "=" in line)}
+
+
+def test_devices_and_saves(run_folder):
+    _, names, _, _ = run_folder
+    assert "v(xdut.xcore.mid)" in names and "v(xdut.drain)" in names
+    assert "v(xdut.vsw)" in names and "v(0)" not in names
+
+
+def test_end_to_end(run_folder):
+    folder, _, _, _ = run_folder
+    result = post(folder)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+
+    pin = 0.2 * 0.002 / 2
+    expected = {k: 100 * (amplitude(k) ** 2 / 100 - pin) / (VDD * current(k)) for k in range(8)}
+    assert values["code"] == BEST
+    for k in range(8):
+        assert values[f"pae_code{k}"] == pytest.approx(expected[k], rel=0.01)
+        assert values[f"pout_code{k}"] == pytest.approx(10 * np.log10(amplitude(k) ** 2 / 100 / 1e-3), abs=0.05)
+    assert values["pae_pct"] == pytest.approx(expected[BEST], rel=0.01)
+    assert values["pae_gap_pct"] < 0.2
+    assert values["pdc_mw"] == pytest.approx(1e3 * VDD * current(BEST), rel=0.01)
+    assert values["done_ns"] == pytest.approx(350.05, abs=0.1)
+    assert 330 < values["settle_ns"] < 350
+    assert values["vmax_hv_v"] == pytest.approx(3.6, abs=0.02)
+    assert values["vmax_lv_v"] == pytest.approx(1.55, abs=0.02)
+    # gate above 0.5 V: 0.55 + sin > 0.5 for 180 + 2 asin(0.05) degrees
+    assert values["conduction_deg"] == pytest.approx(180 + 2 * np.degrees(np.arcsin(0.05)), abs=1.5)
+    assert values["gate_peak_v"] == pytest.approx(1.55, abs=0.01)
+    assert values["gate_floor_v"] == pytest.approx(-0.45, abs=0.01)
+
+
+def test_missing_vector_fails(run_folder, tmp_path):
+    folder, names, time, columns = run_folder
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "remit_pa.sp").write_text(TOP)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    keep = [i for i, name in enumerate(names) if name != "v(xdut.xcore.mid)"]
+    write_raw(str(tmp_path / "pa_cal.raw"), "synthetic pa_cal record, one vector short",
+              ["time"] + [names[i] for i in keep], [time] + [columns[i] for i in keep])
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "v(xdut.xcore.mid)" in result.stderr and "make_saves" in result.stderr
+
+
+def test_unsettled_window_fails(run_folder, tmp_path):
+    folder, names, time, columns = run_folder
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "remit_pa.sp").write_text(TOP)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    out = list(columns)
+    index = names.index("v(rf_out)")
+    drift = np.where((time > 200e-9) & (time < 240e-9), 1 + (time - 200e-9) / 40e-9, 1.0)
+    out[index] = columns[index] * drift
+    write_raw(str(tmp_path / "pa_cal.raw"), "synthetic pa_cal record, code 4 drifting",
+              ["time"] + names, [time] + out)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "code 4" in result.stderr and "not settled" in result.stderr
+
+
+def test_missing_environment_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, POST], cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
