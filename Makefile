@@ -19,7 +19,7 @@ saves:
 
 # load network defaults of pa_passives
 network:
-	$(PYTHON) scripts/design_network.py --target tuned --resistance 70 --cds 1.8e-12 --pi-q 0.6 --l0 3e-9 --update circuits/pa_passives.sp
+	$(PYTHON) scripts/design_network.py --target tuned --resistance 70 --cds 1.9e-12 --pi-q 0.6 --l0 3e-9 --update circuits/pa_passives.sp
 
 pa_cal: build
 	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner $(CORNER)

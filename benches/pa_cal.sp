@@ -5,8 +5,10 @@ pa_cal: whole amplifier, calibration at enable, then the latched code
 
 * supply and 50 ohm ports
 vdd vdd 0 {vdd}
-vin src 0 sin(0 0.632 {freq})
-rs src rf_in 50
+* 0 dBm available, switched on over 2 ns
+vin src 0 dc 0
+bin src_on src v={0.632*sin(6.283185307*freq*time)*min(1, time/2n)}
+rs src_on rf_in 50
 rl rf_out 0 50
 
 * 100 MHz clock and controls, through 50 ohm with 200 ps edges

@@ -31,11 +31,11 @@ cw_gate sw_gate vss 10f
 cw_drv drv_out vss 8f
 .ends pa_core
 
-* one bank step: a 140 fF mim behind a switch whose off capacitance leaves about 95 fF switched
+* one bank step: a 140 fF mim behind a switch whose off capacitance leaves about 80 fF switched
 .subckt pa_bank_unit drain bit vdd vss
 xcap drain plate sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 * q of the on step above 10 at ss_hot
-xswitch plate bit vss vss sky130_fd_pr__nfet_g5v0d10v5 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.6 ps=203.2
+xswitch plate bit vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
 * holds an off plate at vdd so the swing never forward-biases its junction
 xbias vdd plate vss sky130_fd_pr__res_high_po w=0.35 l=37
 cw_plate plate vss 3f

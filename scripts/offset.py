@@ -8,6 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import measure  # noqa: E402
+
 CLOCK_PERIOD = 10e-9
 CLOCK_DELAY = 5e-9
 RAMP_TIME = 2e-6
@@ -23,19 +27,6 @@ TRACK_TIME = 15e-9
 
 class BenchError(Exception):
     pass
-
-
-def best_code_curvature(envelope):
-    """Return the best code and the curvature around it, in the unit of envelope."""
-    values = np.asarray(envelope, dtype=float)
-    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
-        raise BenchError(f"bad envelope list: {envelope!r}")
-    best = int(np.argmax(values))
-    if best == 0:
-        return best, abs(values[0] - values[1])
-    if best == len(values) - 1:
-        return best, abs(values[-1] - values[-2])
-    return best, values[best] - 0.5 * (values[best - 1] + values[best + 1])
 
 
 def flip_offset(time, diff, out, vdd):
@@ -140,8 +131,9 @@ xbias vdrv vsw vdet idet vdd 0 beta_bias
 vrst trk_rst 0 pulse(0 {vdd} {SETTLE_TIME} 100p 100p {RESET_TIME - 100e-12} 1)
 vhen hold_en 0 0
 xdet rf_out vdet idet trk_rst hold_en trk hold vdd 0 env_detector
-ccmp_trk trk 0 1p
-ccmp_hold hold 0 1p
+* the comparator, idle in reset, loads trk and hold as in the amplifier
+vcmpclk cmpclk 0 0
+xcmp trk hold cmpclk cmpout vdd 0 strongarm
 
 .control
 set num_threads=1
@@ -195,7 +187,8 @@ def main():
         envelope_file.unlink()
     run_ngspice(envelope_deck(header, netlist, vdd), "offset_envelope")
     envelope = read_envelope(folder)
-    best, curvature = best_code_curvature(envelope)
+    best, _ = measure.best(envelope)
+    curvature = measure.curvature(envelope, best)
     if curvature <= 0:
         raise BenchError(f"curvature {curvature * 1e3:.3f} mV at code {best} is not positive")
 
@@ -210,6 +203,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, KeyError, OSError, ValueError) as error:
+    except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         sys.exit(1)

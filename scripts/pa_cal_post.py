@@ -7,13 +7,14 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import measure  # noqa: E402
-from measure.pa_cal import (HIGH_VOLTAGE, INSTANCE, LOW_VOLTAGE, SUPPLIES, TOP,  # noqa: E402
+from measure.pa_cal import (BIAS_NETS, HIGH_VOLTAGE, INSTANCE, LOW_VOLTAGE, SUPPLIES, TOP,  # noqa: E402
                             needed_vectors, stress_devices)
 
 CODES = 8
 AFTER_DONE = 20e-9
 MIN_WINDOW_PERIODS = 20
 GATE_MARGIN = 0.05
+BIAS_PERIODS = 10
 
 
 class PostError(Exception):
@@ -99,6 +100,18 @@ def run():
         figures[f"pae_code{code}"] = result.pae_pct
         figures[f"pout_code{code}"] = result.pout_dbm
 
+    # envelope at trk as the comparator saw it, one strobe a window
+    trk = record[f"v({INSTANCE}.trk)"]
+    strobe = record[f"v({INSTANCE}.cmp_clk)"]
+    envelope = []
+    for code in range(CODES):
+        t0, t1 = windows[code]
+        edge = measure.crossing(time, strobe, vdd / 2, after=t0)
+        if edge > t1:
+            raise PostError(f"no comparator strobe inside the code {code} window")
+        envelope.append(float(np.interp(edge, time, trk)))
+        figures[f"envelope_code{code}_mv"] = envelope[-1] * 1e3
+
     after = time >= calibrated_start
     calibrated_codes = np.unique(codes[after])
     if calibrated_codes.size != 1:
@@ -114,6 +127,19 @@ def run():
     threshold = record[f"v({INSTANCE}.vsw)"] + GATE_MARGIN
     peak, floor = measure.gate_extremes(time, gate, freq, calibrated_start, time[-1])
 
+    # bias must not move while the codes are compared; vcas counts from the supply.
+    # Each net carries carrier ripple, so it is averaged over the last ten periods.
+    def at(name, moment):
+        start = moment - BIAS_PERIODS / freq
+        if start < time[0]:
+            raise PostError(f"record starts too late to average {name} before {moment * 1e9:.1f} ns")
+        grid = np.linspace(start, moment, 40 * BIAS_PERIODS, endpoint=False)
+        return float(np.mean(np.interp(grid, time, record[name])))
+
+    drifts = [abs(at(name, done) - at(name, enable)) for name in BIAS_NETS]
+    drifts.append(abs((at("v(vdd)", done) - at(f"v({INSTANCE}.vcas)", done))
+                      - (at("v(vdd)", enable) - at(f"v({INSTANCE}.vcas)", enable))))
+
     results = {"code": int(calibrated_codes[0])}
     results.update(figures)
     results.update({
@@ -121,6 +147,8 @@ def run():
         "pae_pct": calibrated.pae_pct,
         "pdc_mw": calibrated.pdc_w * 1e3,
         "pae_gap_pct": abs(max(window_pae) - calibrated.pae_pct),
+        "bias_drift_mv": max(drifts) * 1e3,
+        "latched_shortfall_mv": (max(envelope) - envelope[int(calibrated_codes[0])]) * 1e3,
         "done_ns": (done - enable) * 1e9,
         "settle_ns": (settle - enable) * 1e9,
         "vmax_lv_v": measure.largest_stress(low, record)[0],

@@ -50,13 +50,13 @@ def current(code):
     return 0.03 + 0.001 * code
 
 
-def waveforms(names):
+def waveforms(names, latched=None):
     time = np.arange(0, 500e-9 + STEP / 2, STEP)
     phase = 2 * np.pi * FREQ * time
     code = np.zeros(time.size, dtype=int)
     for k in range(8):
         code[time >= 40e-9 + 40e-9 * k] = k
-    code[time >= 360e-9] = BEST
+    code[time >= 360e-9] = BEST if latched is None else latched
     enable = VDD * np.clip((time - 20e-9) / 0.1e-9, 0, 1)
     done = VDD * np.clip((time - 370e-9) / 0.1e-9, 0, 1)
 
@@ -69,6 +69,13 @@ def waveforms(names):
         level[n] = level[n - 1] + alpha * (target[n] - level[n - 1])
     supply = -np.array([current(k) for k in code])
 
+    # one comparator strobe 20 ns into each window, trk following the envelope
+    strobe = np.zeros(time.size)
+    for k in range(8):
+        start = 60e-9 + 40e-9 * k
+        strobe[(time >= start) & (time < start + 5e-9)] = VDD
+    trk = 0.25 * level
+
     vsw = np.full_like(time, 0.45)
     gate = 0.55 + 1.0 * np.sin(phase)
     signals = {
@@ -78,6 +85,8 @@ def waveforms(names):
         "v(xdut.sw_gate)": gate, "v(xdut.vsw)": vsw,
         "v(xdut.drain)": 1.5 + 3.0 * np.sin(phase), "v(xdut.vcas)": np.full_like(time, VDD),
         "v(xdut.xcore.mid)": 0.5 + 0.4 * np.sin(phase),
+        "v(xdut.trk)": trk, "v(xdut.cmp_clk)": strobe,
+        "v(xdut.vdrv)": np.full_like(time, 0.83), "v(xdut.vdet)": 0.8 + 0.01 * time / time[-1],
     }
     for i in range(3):
         signals[f"v(code{i})"] = VDD * ((code >> i) & 1)
@@ -137,6 +146,26 @@ def test_end_to_end(run_folder):
     assert values["conduction_deg"] == pytest.approx(180 + 2 * np.degrees(np.arcsin(0.05)), abs=1.5)
     assert values["gate_peak_v"] == pytest.approx(1.55, abs=0.01)
     assert values["gate_floor_v"] == pytest.approx(-0.45, abs=0.01)
+    for k in range(8):
+        assert values[f"envelope_code{k}_mv"] == pytest.approx(250 * amplitude(k), abs=0.5)
+    assert values["latched_shortfall_mv"] == pytest.approx(0, abs=0.5)
+    # vdet climbs 10 mV over the 500 ns record, enable to done is 350 ns of it
+    assert values["bias_drift_mv"] == pytest.approx(7.0, abs=0.1)
+
+
+@pytest.mark.parametrize("latched", [BEST - 1, BEST + 1])
+def test_shortfall_when_another_code_is_latched(run_folder, tmp_path, latched):
+    folder, names, _, _ = run_folder
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "remit_pa.sp").write_text(TOP)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    time, columns = waveforms(names, latched)
+    write_raw(str(tmp_path / "pa_cal.raw"), "synthetic pa_cal record", ["time"] + names, [time] + columns)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["code"] == latched
+    assert values["latched_shortfall_mv"] == pytest.approx(250 * (amplitude(BEST) - amplitude(latched)), abs=0.5)
 
 
 def test_missing_vector_fails(run_folder, tmp_path):

@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit was built, with its cause and the fix that was taken.
+Figures come from schematic simulations at the typical corner (tt, 1.5 V, 27 °C) unless stated.
+
+Class E network at the planned 100 ohm and 0.8 pF
+--------------------------------------------------
+
+The network solved by ``scripts/design_network.py`` for class E at a 170° conduction angle
+(100 ohm, 1.15 pF of shunt capacitance) gave 5.8 dBm and 14% PAE in a static run with the real
+driver and core. The drain never reached the class E waveform.
+
+Cause: the cascode's gate sits at the supply, so a nfet_g5v0d10v5 at L 0.5 µm saturates near
+47 µA/µm at 1.4 V of gate drive, while its drain junction carries about 0.6 fF/µm. Class E needs a
+peak current of roughly 6·Vdd·ωC, about 9 V times ωC, and this device offers about 5 V times ωC.
+The switch is current-limited before the zero-voltage condition can be reached.
+
+Fix: the drain tank is tuned instead (L4 resonates the shunt capacitance, the series resonator
+L0–C0 is resonant at 2.44 GHz) and the drain resistance is lowered to 70 ohm, so the cascode works
+as a limited current source into a resonant load. The design script keeps the class E target for
+reference and has a ``--target tuned`` mode that writes the load network of pa_passives.
+
+Cascode saturation at 800 µm
+----------------------------
+
+With an 800 µm cascode, output power stayed near 5 dBm at every load from 50 to 150 ohm, and the
+drain sat 0.6 to 1.2 V above mid while the switch conducted 30 mA. The cascode was in
+saturation, not in its triode region.
+
+Fix: 1600 µm. A 2400 µm cascode added 0.3 dB at ss_hot and cost more in drain capacitance and
+L4 loss, so it was not taken.
+
+Switch gate over-stress
+-----------------------
+
+The first gate network (C1 of 1 pF, L2 and L3 of 8.6 nH) drove the switch gate to 2.00 V at
+2.40 GHz in the first pa_cal run, over the 1.95 V limit of nfet_01v8.
+
+Fix: C1 of 0.5 pF and L3 of 12 nH. C1 and the switch gate form a divider that sets the lobe
+height, and the larger L3 lowers the gate tank's resonance. The gate peak is now 1.47 to 1.66 V
+per period after calibration and 1.74 V over the whole run.
+
+Peak detector ranked the codes by the second harmonic
+-----------------------------------------------------
+
+With the low-Q pi section the output carries a second harmonic of 22% of the fundamental at
+code 0, falling to 8% at code 7. The peak detector saw the harmonic and its output fell by 58 mV
+from code 0 to code 7 while the fundamental peaked near code 3, so every calibration latched an
+end of the bank.
+
+Fix: two RC poles near 2.44 GHz in the detector tap (0.3 pF series MIM, 650 ohm and 0.1 pF twice).
+A pi section of loaded Q 1.3 to 2 also removed the harmonic but cost 1 to 1.5 dB of output power.
+
+Calibration latched code 7
+--------------------------
+
+The comparator's 600 µm input pair kicked trk and hold by +130 mV at the strobe and -140 mV at its
+reset. The reset edge fell inside the hold copy, so hold ended 60 to 70 mV under the value that
+trk settled to, and every later code won.
+
+Fixes, in the order they were taken:
+
+* The strobe now covers the first half of clock 2 only. The comparator resets half a clock before
+  hold_en closes, and its set-reset latch holds the decision for the edge that reads it.
+* The input pair was cut to 60 µm. Kickback fell to about 12 mV, at the cost of a larger offset.
+* The detector's follower was doubled and its filter resistor shortened, so one 10 ns copy
+  settles hold.
+* The hold switch dumped 3 mV of channel charge on hold when it opened. A half-size dummy switch,
+  driven from an inverter of hold_en, takes it back.
+
+pa_cal then latched code 5 at 2.40 GHz and code 3 at 2.48 GHz.
+
+Start-up held up by the cascode gate filter
+-------------------------------------------
+
+bias_start gave 1147 ns at the 100 ns ramp because the cascode gate filter (40 kohm and 5 pF) needed
+1.24 µs to settle.
+
+Fix: 10 kohm. The settling of vcas is taken as its drop below vdd, because it follows the supply
+through the filter and the 10 µs ramp is still rising when the bench starts counting.
+
+Reactance slope at 150°
+-----------------------
+
+At 150° the class E load has X/R of 1.57, and no series coil can zero the slope of the drain
+admittance. The design script reports this and falls back to a series Q of 3. In the tuned network
+the coil that would zero the slope is 7.8 nH, whose own loss is 17% of the drain resistance, so a
+3 nH coil is used and the bank retunes across the band instead.
