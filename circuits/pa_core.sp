@@ -3,7 +3,8 @@
 
 * driver
 * wide enough to clamp drv_out near ground on each input peak, which flattens the gate floor
-xdrv drv_out drv_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+* and holds the gate peak under 1.95 V at ff_cold, turn-on overshoot included
+xdrv drv_out drv_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
 * output switch and cascode
 * 1.6 ohm at full gate, small beside the cascode
