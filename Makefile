@@ -1,50 +1,61 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+RUN ?= build/signoff/remit.sim.pa_cal/spec/pa_cal/tt_freq_2400000000.0
 
-.PHONY: all build saves network pa_cal test unit signoff fsm bank ss_cold clean
+# benches run python3 from PATH, so the project's environment goes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build pa_cal test unit signoff saves network fsm bank ss_cold plots clean
 
 all: build
 
-build: build/cal_fsm.vvp
+build: build/cal_fsm.vvp $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib
 
 build/cal_fsm.vvp: rtl/cal_fsm.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# stress probes follow the netlists
-saves:
-	$(PYTHON) scripts/make_saves.py
-
-# load network defaults of pa_passives
-network:
-	$(PYTHON) scripts/design_network.py --target tuned --resistance 70 --cds 1.9e-12 --pi-q 0.6 --l0 3e-9 --update circuits/pa_passives.sp
-
+# calibration bench at typical, both band edges
 pa_cal: build
 	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner $(CORNER)
 
-unit:
+unit: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff
+
+# stress probes follow the netlists
+saves: build
+	$(PYTHON) scripts/make_saves.py
+
+# load network defaults of pa_passives
+network: build
+	$(PYTHON) scripts/design_network.py --target tuned --resistance 70 --cds 1.9e-12 --pi-q 0.6 --l0 3e-9 --update circuits/pa_passives.sp
 
 fsm: build
 	$(SIGNOFF) sim signoff/remit.toml fsm_sim --corner tt
 
 # cascode and bank figures at every corner
-bank:
+bank: build
 	$(PYTHON) scripts/bank_figures.py > doc/bank_figures.rst
 
 ss_cold: build
 	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner ss_cold
 
+# waveforms of a pa_cal run, after make pa_cal
+plots: build
+	$(PYTHON) scripts/plot_waveforms.py $(RUN)
+
 clean:
-	rm -rf build spec
+	rm -rf build

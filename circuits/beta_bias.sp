@@ -30,7 +30,7 @@ xnsw vsw vsw vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.05 as=3.05 pd
 
 * driver replica
 xpdrv vdrv pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua
-xndrv vdrv vdrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 ua per um, near threshold
+xndrv vdrv vdrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5 $ 0.25 ua per um, under threshold so the idle driver has too little gain to oscillate
 
 * detector gate bias
 xpdet vdet pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua

@@ -87,3 +87,25 @@ At 150° the class E load has X/R of 1.57, and no series coil can zero the slope
 admittance. The design script reports this and falls back to a series Q of 3. In the tuned network
 the coil that would zero the slope is 7.8 nH, whose own loss is 17% of the drain resistance, so a
 3 nH coil is used and the bank retunes across the band instead.
+
+Output power at the slow corners
+--------------------------------
+
+pout_cal is 6.42 to 6.55 dBm at ss_hot and 7.18 to 7.26 dBm at ss_cold, against 8 dBm, and pae_cal
+is 18.6 to 19.4% at ss_hot (signoff run, pa_cal). At 1.4 V the cascode's gate drive falls with the
+supply and the slow process lowers its saturation current further. Attempts, each in static runs of
+pa_core, pa_passives and beta_bias at code 3 or 4:
+
+1. Cascode from 800 to 1600 µm: 5 dBm to 9 dBm at tt, taken.
+2. Cascode 2400 µm and switch 800 µm, with the feed coil retuned: 0.3 dB more at ss_hot and 0.1 to
+   0.3 dB less at tt, from the added drain capacitance and feed-coil loss. Not taken.
+3. Drain resistance from 50 to 110 ohm and pi sections of loaded Q 0.6 to 2.5: 70 ohm and Q 0.6
+   were best; higher Q removed the harmonics but cost 1 to 1.5 dB.
+4. A diode-connected nfet_g5v0d10v5 from the drain to vcas, with and without a clamp to vdd, to lift
+   the cascode gate above the supply: no change, because the drain peaks near 2.4 V and does not
+   reach vcas plus the device's threshold.
+
+An ideal 2.5 V on the cascode gate gave 11 dBm and 34% drain efficiency at tt, so a cascode gate
+above the supply (a charge pump from the clock, or a rectifier from a larger drain swing with a clamp
+that keeps mid under 1.95 V) is the next step. It is a change of the architecture and needs its
+review first.

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a second set of
+cases was raised against the plan and the specification later. Each finding below is given with
+its failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. Figures are from schematic simulations; the run that made each is named in the last column.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The gate return to ground gave a zero-mean gate wave that conducted for about 120°, too
+       short for the power rows, and a wider lobe broke the 1.95 V gate limit.
+     - serious
+     - The gate returns through L3 to vsw, a switch replica 27 to 64 mV under threshold. The
+       calibrated gate swings from -0.32 to 1.72 V per period and conducts for 172° at tt.
+     - pa_cal prints conduction_deg, gate_peak_v and gate_floor_v at every corner; stress_lv
+   * - R2
+     - The cascode's on-resistance times drain capacitance made it the largest loss, and the
+       planned share of shunt capacitance left it at 41% of the drain resistance.
+     - serious
+     - Held, and worse than planned: with its gate at the supply the cascode saturates before
+       class E is reached (see the design failures). It is 1600 µm, 3.6 ohm at tt and 5.5 ohm at
+       ss_hot, and the drain network is a tuned tank.
+     - ``make bank`` (doc/bank_figures.rst); pout_cal and pae_cal at ss_hot
+   * - R3
+     - The envelope step near the optimum is a few millivolts at most, so the comparator offset
+       decides the code.
+     - serious
+     - Held: the curvature at trk is 0.14 to 0.21 mV. The comparator pair was cut to 60 µm to
+       bound kickback on the 1 pF track and hold, so its offset is a few millivolts. The offset
+       row is open.
+     - offset row; pae_gap at every corner
+   * - R4
+     - A step to the nearer neighbour vanishes when the optimum falls between codes.
+     - serious
+     - The curvature E(k) - (E(k-1) + E(k+1))/2 is used, or the single step at code 0 or 7.
+     - offset row; tests of the curvature with the peak at a code, between codes and at both ends
+   * - R5
+     - A single nfet hold switch cannot pass trk at 0.8 V at ss_cold.
+     - serious
+     - trk and hold sit near 0.28 V at tt, the comparator has a pmos input pair.
+     - pa_cal at ss_cold (``make ss_cold``), calibrated code against the best window
+   * - R6
+     - Setting Z1 to zero before differentiating drops -2·L0/R² from the reactance slope.
+     - serious
+     - The design script differentiates with Z1 kept and reports both slopes.
+     - ``tests/test_design_network.py``
+   * - R7
+     - Kickback on a hold of another size than trk, and strobing every clock, drift hold.
+     - minor
+     - Equal capacitors with a dummy filter on hold, one strobe a window.
+     - offset row; pa_cal (cal_code)
+   * - R8
+     - The offset row cost 61 to 163 CPU-min.
+     - serious
+     - One ramp deck and one deck of eight static runs a sample, about 35 CPU-s.
+     - CPU time of the offset bench, in the README
+   * - R9
+     - Bank steps ignored the switches' off capacitance, and code 7's Q was 6.4.
+     - minor
+     - Steps are stated as switched capacitance (63 to 92 fF) and the switches are sized for a
+       bank Q of 10.2 at ss_hot.
+     - ``make bank`` (doc/bank_figures.rst)
+   * - R10
+     - The quiet bench printed the wrong figure.
+     - serious
+     - It prints vout_peak_mv, and also the kick's own peak to show that the kick arrived.
+     - quiet row
+   * - R11
+     - The drain peak at code 0 and ff_cold is about 5.8 V.
+     - minor
+     - Not reached: the tuned tank peaks at 5.2 V or less on the cascode at every corner.
+     - stress_hv at ff_cold
+
+Cases raised later
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The power and PAE rows bind the extracted core, but every pa_cal row runs on the schematic
+       core, which drops its wire loads once drawn.
+     - serious
+     - Not built yet: pa_core is not drawn. When it is, pa_cal must include its extracted netlist
+       at every corner and fail if the schematic core is included.
+     - listed as open
+   * - S2
+     - A clock gate enabled in clock 2 strobes the comparator on the edge at which the machine
+       reads it, so the machine reads the previous window.
+     - serious
+     - cal_fsm strobes from the edge that starts clock 2 to the falling edge in its middle, with
+       no gate. The comparator's set-reset latch holds the decision for the edge that starts
+       clock 3. A later change moved the strobe out of clock 3 because its reset kickback fell on
+       the hold copy.
+     - cal_code row: the latched code's envelope against the largest one the comparator saw
+   * - S3
+     - Start-up was judged on the reference current alone, while vsw, vcas, vdrv and vdet may
+       still move when en rises, so a calibration right after power-up drifts.
+     - serious
+     - bias_start waits for the reference current and for all four nets, and the minimum time
+       from supply to en is stated as 1000 ns. cal_ramp enables 1000 ns after a 100 ns ramp.
+     - bias_start row; cal_after_ramp and cal_after_ramp_gap rows

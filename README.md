@@ -1,0 +1,103 @@
+# Remit
+
+Remit is a self-calibrating 2.4 GHz power amplifier IP on SKY130 for the transmitter of a sensor
+node. It delivers 8 dBm or more into 50 ohm from a 1.4 to 1.6 V rail and is judged by its
+power-added efficiency after a start-up calibration that picks one of eight shunt-capacitor codes.
+
+A tuned common-source driver (nfet_g5v0d10v5) drives the gate of a cascoded switch (nfet_01v8 under
+a nfet_g5v0d10v5 cascode) with a lobe on a floor below ground, centred on a bias (vsw) that a switch
+replica holds under the switch threshold, so the switch conducts for less than half the period.
+The drain feeds a tuned load network to 50 ohm, and a 3-bit MIM bank at the drain trims its tuning.
+At enable, a state machine steps the bank through its eight codes, an envelope detector and a
+StrongARM comparator keep the code with the largest output envelope, and that code is latched.
+
+```
+rf_in ─ Cin/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
+                                      switch ─ cascode ─ drain ─┬─ L0–C0 ─ C2–L5–C3 ─ rf_out (50 ohm)
+           beta_bias ─ vdrv, vsw, vdet, idet        bank b[2:0] ┘                       │
+                                                                 env_detector (trk, hold)┘
+     clk, rst_n, en ─ cal_fsm (d_cosim) ─ code[2:0], trk_rst, hold_en, cmp_clk ◄─ strongarm
+                                done ◄─┘
+```
+
+| cell | file | contents |
+|---|---|---|
+| pa_core | circuits/pa_core.sp | driver, switch, cascode and its gate resistor, 3-bit bank of seven units |
+| pa_passives | circuits/pa_passives.sp | input match, driver tank, gate return, load network, decoupling |
+| env_detector | circuits/env_detector.sp | filtered tap, source-follower peak detector, track and hold |
+| strongarm | circuits/strongarm.sp | StrongARM latch with a pmos input pair and a set-reset latch |
+| beta_bias | circuits/beta_bias.sp | beta-multiplier reference with start-up, replicas for vsw and vdrv |
+| remit_pa | circuits/remit_pa.sp | top level with the logic interface (circuits/cal_logic.sp) |
+| cal_fsm | rtl/cal_fsm.sv | calibration state machine, run in ngspice through d_cosim and Icarus |
+
+Every coil is an ideal inductor with the series resistance that gives it a Q of 10 at 2.44 GHz.
+The load network values come from `scripts/design_network.py` (`make network`).
+
+## Results
+
+Schematic simulations at transistor level, including the standard cells that the logic drives,
+from `signoff run signoff/remit.toml` on this commit. pa_cal enables at 20 ns and measures
+after done; corners are those of the specification (tt 1.5 V 27 °C, ss_cold 1.4 V -40 °C,
+ss_hot 1.4 V 85 °C, ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz.
+
+| figure | tt | worst corner | limit | run |
+|---|---|---|---|---|
+| output power after calibration | 9.22 to 9.29 dBm | 6.42 dBm (ss_hot), not met | 8 dBm min | pa_cal |
+| PAE after calibration | 26.4 to 27.8% | 18.6% (ss_hot), not met | 20% min | pa_cal |
+| calibrated PAE under the best static code | 0.30 to 0.52 points | 2.41 points (ff_cold) | 3 points max | pa_cal |
+| calibrated code | 5 | 2 (ff_cold) to 7 (ss corners) | | pa_cal |
+| enable to done | 342.7 ns | 342.9 ns | 600 ns max | pa_cal |
+| total supply power | 29.6 to 30.4 mW | | 75 mW max at tt | pa_cal |
+| nfet_01v8 stress | 1.81 V | 1.90 V (ff_cold) | 1.95 V max | pa_cal |
+| nfet_g5v0d10v5 stress | 4.06 V | 4.50 V (ff_cold) | 5.5 V max | pa_cal |
+| switch conduction angle | 172 to 176° | 178° | under 180° | pa_cal |
+| switch gate peak and floor, per period | 1.72 V, -0.32 V | | | pa_cal |
+| supply to reference and bias settled | 351 ns | 576 ns (ss_cold) | 1000 ns max | bias_start |
+| output after a kick, no drive | 0.4 nV | 0.2 µV (ff_cold) | 3 mV max | quiet |
+| comparator offset over envelope curvature | 0.6 to 66 over 30 samples | | 1 max | offset |
+| unknown outputs after reset | 0 | | 0 | fsm_sim |
+
+The drive is a lobe of 1.72 V on a floor of -0.32 V around vsw (0.63 V), a shape between a
+sine and a half-wave rectified sine (second harmonic 9% of the fundamental at tt).
+Calibration follows the output envelope: the latched code's envelope lies within 0.25 mV of the
+largest one the comparator saw at tt, and within 2.2 mV at ff_cold. The supply must be up for
+1000 ns before en rises. The figures and every unmet row are listed with their reasons in
+`signoff/pending`, and the design failures met on the way in `doc/failures.rst`.
+
+![pa_cal waveforms at tt](doc/pa_cal_waveforms.png)
+
+## Using it
+
+Two commands do all the set-up on a fresh machine with the tools below. The first runs the
+calibration bench at typical, both band edges; the second runs the tests and the sign-off:
+
+    make pa_cal
+    make test
+
+`make test` builds a Python environment in build/venv, runs the measurement tests with pytest,
+then `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Other
+targets: `make bank` (cascode and bank figures at every corner, doc/bank_figures.rst),
+`make ss_cold` (pa_cal at ss_cold), `make network` (rewrites the load network of pa_passives),
+`make saves` (probe list of pa_cal), `make plots` (the waveform plot from a pa_cal run).
+
+The project needs `signoff`, the project's sign-off tool. Its last line is its verdict, and only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, GNU make, Python 3 with
+venv, and the sky130A PDK under $PDK_ROOT.
+
+One pa_cal run (one corner, one frequency) takes about 4 CPU-minutes. The whole sign-off run took
+23 minutes of wall time and 82 CPU-minutes on 8 cores; the longest single run is cal_ramp, about
+12 CPU-minutes.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one subcircuit a file |
+| rtl/ | cal_fsm |
+| benches/ | ngspice decks, the Icarus reset test, block testbenches in benches/blocks |
+| measure/ | the measurement package (raw files, PAE, windows, stress, netlist flattening) |
+| scripts/ | post-processing, the design script, command benches, plots |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest tests; tests/cases holds their generated inputs and the generator |
+| doc/ | design review, design failures, bank figures |
