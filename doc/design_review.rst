@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second set of
-cases was raised against the plan and the specification later. Each finding below is given with
+Findings R1 to R11 were raised against the plan before design work, by reading and hand
+calculation without circuit simulation. Cases S1 to S3 were raised later against the plan and the
+specification in the same way. Each finding below is given with
 its failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Figures are from schematic simulations; the run that made each is named in the last column.
 
@@ -37,7 +38,7 @@ Findings on the plan
      - The envelope step near the optimum is a few millivolts at most, so the comparator offset
        decides the code.
      - serious
-     - Held: the curvature at trk is 0.14 to 0.21 mV. The comparator pair was cut to 60 µm to
+     - Held: the curvature at trk is 0.12 to 0.15 mV. The comparator pair was cut to 60 µm to
        bound kickback on the 1 pF track and hold, so its offset is a few millivolts. The offset
        row is open.
      - offset row; pae_gap at every corner
@@ -49,7 +50,8 @@ Findings on the plan
    * - R5
      - A single nfet hold switch cannot pass trk at 0.8 V at ss_cold.
      - serious
-     - trk and hold sit near 0.28 V at tt, the comparator has a pmos input pair.
+     - trk and hold sit near 0.28 V at tt and the comparator has a pmos input pair. At ss_cold
+       the calibrated code (7 and 6) is within 0.08 points of the best window's PAE.
      - pa_cal at ss_cold (``make ss_cold``), calibrated code against the best window
    * - R6
      - Setting Z1 to zero before differentiating drops -2·L0/R² from the reactance slope.
@@ -80,7 +82,7 @@ Findings on the plan
    * - R11
      - The drain peak at code 0 and ff_cold is about 5.8 V.
      - minor
-     - Not reached: the tuned tank peaks at 5.2 V or less on the cascode at every corner.
+     - Not reached: with the tuned tank the worst nfet_g5v0d10v5 stress is 4.65 V, at ff_cold.
      - stress_hv at ff_cold
 
 Cases raised later

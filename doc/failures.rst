@@ -38,8 +38,12 @@ The first gate network (C1 of 1 pF, L2 and L3 of 8.6 nH) drove the switch gate t
 2.40 GHz in the first pa_cal run, over the 1.95 V limit of nfet_01v8.
 
 Fix: C1 of 0.5 pF and L3 of 12 nH. C1 and the switch gate form a divider that sets the lobe
-height, and the larger L3 lowers the gate tank's resonance. The gate peak is now 1.47 to 1.66 V
-per period after calibration and 1.74 V over the whole run.
+height, and the larger L3 lowers the gate tank's resonance.
+
+Once the driver bias was cleaned up (see below) the gate reached 1.97 V at ff_cold and 1.96 V at
+ss_cold, 75 mV of it an overshoot when the drive switches on. The driver was widened from 160 to
+240 µm: it clamps drv_out harder, and the steady gate peak at ff_cold fell from 1.91 to 1.73 V in
+static runs, for 0.1 dB less output power.
 
 Peak detector ranked the codes by the second harmonic
 -----------------------------------------------------
@@ -71,6 +75,28 @@ Fixes, in the order they were taken:
 
 pa_cal then latched code 5 at 2.40 GHz and code 3 at 2.48 GHz.
 
+Driver bias rectified by the input coil
+---------------------------------------------
+
+The input coil's return was tied straight to vdrv. It carries the full input current, so vdrv
+swung by 0.9 V peak to peak and the diode-connected replica rectified it, pulling the driver bias
+from 0.83 V to 0.51 V while the drive was on (cal_ramp record, tt).
+
+Fix: the coil returns to its own 2 pF MIM, which joins vdrv through 5 kohm. vdrv now carries a few
+millivolts of ripple. The first version had 5 pF there, which the 10 µA replica charged too slowly
+for bias_start (1236 ns at ss_cold), so 2 pF is used.
+
+Oscillation at ff_cold with no drive
+------------------------------------
+
+With the quiet driver bias and the driver widened to 240 µm, the quiet bench rang at 1.59 V on
+rf_out at ff_cold: the tuned input and the tuned driver load, coupled by the driver's gate-drain
+capacitance, oscillate once the idle driver has enough gain.
+
+Fix: the vdrv replica runs at 0.25 µA/µm instead of 1 µA/µm, so the idle driver sits under its
+threshold. The output after the kick is then under 1 nV at every corner, and 0.5 µV at ff_cold with
+the replica at 0.5 µA/µm, which was tried as a margin check. Output power at tt fell by 0.01 dB.
+
 Start-up held up by the cascode gate filter
 -------------------------------------------
 
@@ -91,8 +117,8 @@ the coil that would zero the slope is 7.8 nH, whose own loss is 17% of the drain
 Output power at the slow corners
 --------------------------------
 
-pout_cal is 6.42 to 6.55 dBm at ss_hot and 7.18 to 7.26 dBm at ss_cold, against 8 dBm, and pae_cal
-is 18.6 to 19.4% at ss_hot (signoff run, pa_cal). At 1.4 V the cascode's gate drive falls with the
+pout_cal is 6.37 to 6.52 dBm at ss_hot and 7.17 to 7.25 dBm at ss_cold, against 8 dBm, and pae_cal
+is 18.2 to 19.2% at ss_hot (signoff run, pa_cal). At 1.4 V the cascode's gate drive falls with the
 supply and the slow process lowers its saturation current further. Attempts, each in static runs of
 pa_core, pa_passives and beta_bias at code 3 or 4:
 

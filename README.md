@@ -42,25 +42,26 @@ ss_hot 1.4 V 85 °C, ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz.
 
 | figure | tt | worst corner | limit | run |
 |---|---|---|---|---|
-| output power after calibration | 9.22 to 9.29 dBm | 6.42 dBm (ss_hot), not met | 8 dBm min | pa_cal |
-| PAE after calibration | 26.4 to 27.8% | 18.6% (ss_hot), not met | 20% min | pa_cal |
-| calibrated PAE under the best static code | 0.30 to 0.52 points | 2.41 points (ff_cold) | 3 points max | pa_cal |
+| output power after calibration | 9.21 to 9.28 dBm | 6.37 dBm (ss_hot), not met | 8 dBm min | pa_cal |
+| PAE after calibration | 26.2 to 27.6% | 18.2% (ss_hot), not met | 20% min | pa_cal |
+| calibrated PAE under the best static code | 0.30 to 0.53 points | 2.40 points (ff_cold) | 3 points max | pa_cal |
 | calibrated code | 5 | 2 (ff_cold) to 7 (ss corners) | | pa_cal |
 | enable to done | 342.7 ns | 342.9 ns | 600 ns max | pa_cal |
-| total supply power | 29.6 to 30.4 mW | | 75 mW max at tt | pa_cal |
+| total supply power | 29.5 to 30.4 mW | | 75 mW max at tt | pa_cal |
 | nfet_01v8 stress | 1.81 V | 1.90 V (ff_cold) | 1.95 V max | pa_cal |
-| nfet_g5v0d10v5 stress | 4.06 V | 4.50 V (ff_cold) | 5.5 V max | pa_cal |
+| nfet_g5v0d10v5 stress | 4.22 V | 4.65 V (ff_cold) | 5.5 V max | pa_cal |
 | switch conduction angle | 172 to 176° | 178° | under 180° | pa_cal |
 | switch gate peak and floor, per period | 1.72 V, -0.32 V | | | pa_cal |
 | supply to reference and bias settled | 351 ns | 576 ns (ss_cold) | 1000 ns max | bias_start |
-| output after a kick, no drive | 0.4 nV | 0.2 µV (ff_cold) | 3 mV max | quiet |
-| comparator offset over envelope curvature | 0.6 to 66 over 30 samples | | 1 max | offset |
+| output after a kick, no drive | 1.8 nV | 4.8 nV (ff_cold) | 3 mV max | quiet |
+| comparator offset over envelope curvature | 0.57 to 48 over 30 samples, not met | | 1 max | offset |
+| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 0.27 mV | | 10 mV max | cal_ramp |
 | unknown outputs after reset | 0 | | 0 | fsm_sim |
 
 The drive is a lobe of 1.72 V on a floor of -0.32 V around vsw (0.63 V), a shape between a
 sine and a half-wave rectified sine (second harmonic 9% of the fundamental at tt).
 Calibration follows the output envelope: the latched code's envelope lies within 0.25 mV of the
-largest one the comparator saw at tt, and within 2.2 mV at ff_cold. The supply must be up for
+largest one the comparator saw at tt, and within 2.3 mV at ff_cold. The supply must be up for
 1000 ns before en rises. The figures and every unmet row are listed with their reasons in
 `signoff/pending`, and the design failures met on the way in `doc/failures.rst`.
 
@@ -86,7 +87,7 @@ signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, GNU make
 venv, and the sky130A PDK under $PDK_ROOT.
 
 One pa_cal run (one corner, one frequency) takes about 4 CPU-minutes. The whole sign-off run took
-23 minutes of wall time and 82 CPU-minutes on 8 cores; the longest single run is cal_ramp, about
+23 minutes of wall time and 81 CPU-minutes on 8 cores; the longest single run is cal_ramp, about
 12 CPU-minutes.
 
 ## Layout of the repository
