@@ -86,9 +86,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, GNU make, Python 3 with
 venv, and the sky130A PDK under $PDK_ROOT.
 
-One pa_cal run (one corner, one frequency) takes about 4 CPU-minutes. The whole sign-off run took
-23 minutes of wall time and 81 CPU-minutes on 8 cores; the longest single run is cal_ramp, about
-12 CPU-minutes.
+One pa_cal run (one corner, one frequency) takes about 4 CPU-minutes. The whole of CI (`.ci/run` on
+a clean clone, which ends in `make test`) took 23 minutes of wall time and 84 CPU-minutes on
+8 cores; the longest single run is cal_ramp, about 12 CPU-minutes.
 
 ## Layout of the repository
 
