@@ -8,7 +8,7 @@ xnck clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 
 * tail and input pair
 xptail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xpinp xp inp tail vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=64.7 ps=86.3 $ kickback onto the 1 pf track and hold sets the size, not offset; l 0.15 for headroom at 0.45 v
+xpinp xp inp tail vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=64.7 ps=86.3 $ kickback onto the 1 pf track and hold sets the size, not offset; l 0.15 for headroom at the 0.28 v input
 xpinn xn inn tail vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=64.7 ps=86.3
 
 * latch

@@ -130,11 +130,8 @@ def run():
     # bias must not move while the codes are compared; vcas counts from the supply.
     # Each net carries carrier ripple, so it is averaged over the last ten periods.
     def at(name, moment):
-        start = moment - BIAS_PERIODS / freq
-        if start < time[0]:
-            raise PostError(f"record starts too late to average {name} before {moment * 1e9:.1f} ns")
-        grid = np.linspace(start, moment, 40 * BIAS_PERIODS, endpoint=False)
-        return float(np.mean(np.interp(grid, time, record[name])))
+        periods, _, _ = measure.per_period(time, record[name], freq, moment - BIAS_PERIODS / freq, moment)
+        return float(periods.mean())
 
     drifts = [abs(at(name, done) - at(name, enable)) for name in BIAS_NETS]
     drifts.append(abs((at("v(vdd)", done) - at(f"v({INSTANCE}.vcas)", done))

@@ -15,7 +15,7 @@ xdut vdrv vsw vdet idet vdd 0 beta_bias
 cvsw vsw 0 10p
 rvdrv vdrv gdrv 10k
 cgdrv gdrv 0 1p
-vtrk trk 0 0.45
+vtrk trk 0 0.28
 videt trk idet 0
 
 * threshold references, 1 ua per um of width at vds 0.1 v

@@ -10,8 +10,8 @@ strongarm block testbench
 vdd vdd 0 {vsup}
 
 * input sign flips every 20 ns, behind 1 pf as on trk and hold
-vinp inps 0 pwl(0 {0.45-vdiff/2} 19n {0.45-vdiff/2} 20n {0.45+vdiff/2} 39n {0.45+vdiff/2} 40n {0.45-vdiff/2})
-vinn inns 0 pwl(0 {0.45+vdiff/2} 19n {0.45+vdiff/2} 20n {0.45-vdiff/2} 39n {0.45-vdiff/2} 40n {0.45+vdiff/2})
+vinp inps 0 pwl(0 {0.28-vdiff/2} 19n {0.28-vdiff/2} 20n {0.28+vdiff/2} 39n {0.28+vdiff/2} 40n {0.28-vdiff/2})
+vinn inns 0 pwl(0 {0.28+vdiff/2} 19n {0.28+vdiff/2} 20n {0.28-vdiff/2} 39n {0.28-vdiff/2} 40n {0.28+vdiff/2})
 rinp inps inp 1k
 rinn inns inn 1k
 cinp inp 0 1p

@@ -54,7 +54,7 @@ ss_hot 1.4 V 85 °C, ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz.
 | switch gate peak and floor, per period | 1.72 V, -0.32 V | | | pa_cal |
 | supply to reference and bias settled | 351 ns | 576 ns (ss_cold) | 1000 ns max | bias_start |
 | output after a kick, no drive | 1.8 nV | 4.8 nV (ff_cold) | 3 mV max | quiet |
-| comparator offset over envelope curvature | 0.57 to 48 over 30 samples, not met | | 1 max | offset |
+| comparator offset over envelope curvature | 0.72 to 58 over 30 samples, not met | | 1 max | offset |
 | bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 0.27 mV | | 10 mV max | cal_ramp |
 | unknown outputs after reset | 0 | | 0 | fsm_sim |
 
