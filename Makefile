@@ -8,7 +8,7 @@ RUN ?= build/signoff/remit.sim.pa_cal/spec/pa_cal/tt_freq_2400000000.0
 # benches run python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build pa_cal test unit signoff saves network fsm bank ss_cold plots clean
+.PHONY: all build pa_cal test unit signoff saves network fsm bank vcas_sweep ss_cold plots clean
 
 all: build
 
@@ -41,7 +41,7 @@ saves: build
 
 # load network defaults of pa_passives
 network: build
-	$(PYTHON) scripts/design_network.py --target tuned --resistance 70 --cds 1.9e-12 --pi-q 0.6 --l0 3e-9 --update circuits/pa_passives.sp
+	$(PYTHON) scripts/design_network.py --resistance 90 --theta 170 --feed 0.75 --pi-q 0.9 --series-q 1 --update circuits/pa_passives.sp
 
 fsm: build
 	$(SIGNOFF) sim signoff/remit.toml fsm_sim --corner tt
@@ -49,6 +49,10 @@ fsm: build
 # cascode and bank figures at every corner
 bank: build
 	$(PYTHON) scripts/bank_figures.py > doc/bank_figures.rst
+
+# output power, PAE and stress against a forced cascode gate
+vcas_sweep: build
+	$(PYTHON) scripts/vcas_sweep.py > doc/vcas_sweep.rst
 
 ss_cold: build
 	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner ss_cold

@@ -120,3 +120,66 @@ Cases raised later
      - bias_start waits for the reference current and for all four nets, and the minimum time
        from supply to en is stated as 1000 ns. cal_ramp enables 1000 ns after a 100 ns ramp.
      - bias_start row; cal_after_ramp and cal_after_ramp_gap rows
+
+Findings on the first cut and on the class E revision
+-----------------------------------------------------
+
+W1 to W6 came from reading the first cut's netlists and pa_cal waveforms. D1 to D5 were raised
+against the revised plan by hand calculation. The entries below are those taken with the raised
+cascode gate. Figures are from ``signoff sim`` runs of pa_cal and core_static on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The drain ran from 0.32 to 2.69 V as a distorted sine and was at 1.54 V and falling at
+       turn-on, a current-limited tuned stage rather than class E.
+     - serious
+     - vcas is raised about 1 V above the supply by a native rectifier from drv_out, the cascode
+       is 1000 µm and the load is the class E network of the design script. The drain now sits
+       at 0.47 V while the switch conducts and peaks at 2.1 times vdd at tt. The 2.7 times that
+       was set as the class E mark is not reached (see the design failures).
+     - class_e_peak row (listed); pa_cal prints drain_turn_on_ratio and drain_conducting_v
+   * - W2
+     - PAE rose from code 0 to code 7 at every corner, so the bank never bracketed the optimum.
+     - serious
+     - Bank resized and the optimum placed inside it. The best static PAE is at code 2 to 4 at
+       every corner and band edge.
+     - best_code_margin row at every corner
+   * - W4
+     - vcas carried 0.3 V of carrier ripple.
+     - minor
+     - The cascode is smaller per unit of current and its gate decoupling is 7 pF. The ripple is
+       still 0.23 to 0.42 V peak to peak, most of it the cascode's channel charge against mid.
+       It is printed and left, because mid's peak and the switch stress include it.
+     - core_static prints vcas_ripple_mv; stress_lv
+   * - W5
+     - The input match delivered 0.32 mW of the 1 mW available.
+     - minor
+     - Match redone for the wider driver: 0.76 to 0.77 mW at tt.
+     - pa_cal prints pin_mw
+   * - D1
+     - Off bank units left 0.84 of their step on the drain, and code 0 sat above the optimum.
+     - serious
+     - Units of 68 fF behind 72 µm switches, Q 6.0 at ss_hot, leave about half of each 45 fF
+       step. The gates are driven at vdd, not through level shifters, because the range suffices.
+     - ``make bank`` (doc/bank_figures.rst); best_code_margin
+   * - D2
+     - The switch's drain-gate voltage is mid's peak less the gate floor, 1.92 V before overshoot
+       with the first cut's floor.
+     - serious
+     - Gate floor -0.01 to -0.2 V and a clamp whose replica tracks the cascode threshold. The
+       worst nfet_01v8 stress is 1.88 V, at ff_cold.
+     - stress_lv at every corner; core_static
+   * - D5
+     - Class E needs about 50 mA at ss_hot, more than a 550 µm cascode gives with a 2.4 V gate.
+     - serious
+     - Native rectifier only, and a 1000 µm cascode because vcas reaches only 2.2 V at ss_hot.
+       pout_cal is 8.31 dBm and pae_cal 21.2% there.
+     - pout_cal and pae_cal at ss_hot

@@ -135,3 +135,84 @@ An ideal 2.5 V on the cascode gate gave 11 dBm and 34% drain efficiency at tt, s
 above the supply (a charge pump from the clock, or a rectifier from a larger drain swing with a clamp
 that keeps mid under 1.95 V) is the next step. It is a change of the architecture and needs its
 review first.
+
+Raised cascode gate: pi section at the planned loaded Q
+-------------------------------------------------------
+
+The class E network was planned with a pi section of loaded Q 0.6. With a 90 ohm drain resistance
+and the series coil's 9 ohm, the pi section must present 81 ohm, and an L-C-L section from 50 ohm
+reaches that only above a loaded Q of 0.79 (``design_network`` refused 0.6).
+
+Fix: a loaded Q of 0.9. It was compared with 0.8 and 1.0 in static runs at tt, which differed by
+under 0.1 dB.
+
+Raised cascode gate: series resonator that zeroes the reactance slope
+---------------------------------------------------------------------
+
+With Z1 kept in the drain admittance, the series coil that zeroes the slope of the drain
+susceptance at 2.44 GHz is 8.4 nH, a loaded Q of 1.43, whose own loss is 14% of the drain
+resistance. In static runs at tt and ss_hot it gave 0.1 to 0.3 dB less output and 0.5 to 1 point
+less PAE than a coil of loaded Q 1 (5.9 nH), and both put the best code at the same capacitance at
+2.40 and 2.48 GHz.
+
+Fix: the design script keeps the compensated coil only when its loaded Q is at most
+``--series-q`` (1 in the Makefile), and otherwise reports the slope and uses that Q.
+
+Raised cascode gate: the half-wave gate costs driver current
+------------------------------------------------------------
+
+The first cut's driver gave a gate floor of -0.26 V and conducted for 178° at tt. Flattening the
+floor to about -0.1 V with a 1.65 to 1.75 V lobe took a wider driver (300 µm) on a shorter tank
+(L2 5.6 nH, L3 40 nH, C1 0.56 pF). The driver's supply current rose from 1.8 to 4.4 mA and the
+static PAE at tt fell from 31.8% to 27% with an ideal 2.6 V cascode gate. The input match was
+redone at the same time (cin 0.2 pF, lin 7.6 nH) and delivers 0.76 mW of the 1 mW available at tt
+(pa_cal), against 0.36 mW before.
+
+Not fixed: the lobe is what the conduction angle and the gate floor ask for, and the PAE rows
+hold with it (see the README).
+
+Raised cascode gate: clamp too weak at ff_cold
+----------------------------------------------
+
+The first clamp (a 10 µm cascode replica over three 4 µm diodes) did not limit vcas. It followed
+the rectifier to 2.94 to 3.2 V at ff_cold, mid reached 2.06 to 2.29 V, and the switch's drain-gate
+voltage 1.94 to 2.15 V.
+
+Fix: a 40 µm replica over two 20 µm diodes and a 10 µm native rectifier, whose source impedance
+lets the clamp take over. vcas is then 2.70 V at ff_cold, 2.51 V at tt and 2.19 V at ss_hot
+(core_static, code 3).
+
+Raised cascode gate: vcas at the slow corners
+---------------------------------------------
+
+At ss_hot vcas reaches 2.19 V rather than the planned 2.5 V. The native device's threshold rises
+by about 0.5 V with its source at vcas, and drv_out peaks at only 3.5 V there. A wider rectifier
+loads drv_out, which lowers both its peak and the switch gate's lobe, so it gave no more vcas.
+A cascode of 1000 µm instead of 750 µm made up the current: 0.3 dB more output at ss_hot in static
+runs, with the optimum shunt capacitance unchanged.
+
+Raised cascode gate: bias start-up with vcas decoupled to ground
+----------------------------------------------------------------
+
+With the 7 pF vcas decoupling returned to ground and a 10 kohm bleed, vcas lagged a supply ramp
+and bias_start gave 1011 ns (100 ns ramp) and 1296 ns (10 µs ramp) at ss_cold, over 1000 ns.
+
+Fix: the decoupling returns to vdd, so vcas follows the ramp at once and the bleed only trims it.
+
+Class E peak under 2.7 times the supply
+---------------------------------------
+
+The drain's peak at the calibrated code is 2.10 to 2.14 times vdd at tt (pa_cal), under the
+project's own row of 2.7. When the drain falls back to mid's level (about 1.5 V) the cascode
+conducts again and the drain carries mid's capacitance as well, so the hump ends on a shoulder
+and the shunt capacitance at the optimum is about twice the ideal switch's. Attempts, in static
+runs at tt with the peak taken at the capacitance of the largest output:
+
+1. Excess reactance of 0.3, 0.6 and 0.9 times the drain resistance: 2.2, 2.4 and 2.5, for 0.4 and
+   0.9 dB less output.
+2. Feed coils of 0.5, 0.6, 0.75, 1.0 and 1.5 times the drain resistance: 2.0 to 2.3, no gain.
+3. Cascode gate at 2.0 to 3.2 V: 2.0 to 2.2, no gain.
+4. A bench-driven half-wave gate with a lobe of 0.7 of the period and a 1.85 V peak: 2.6 to 2.8.
+   The driver cannot make that lobe within the 1.95 V gate limit, and its conduction exceeds 180°.
+
+The row stays listed with its best figure.

@@ -2,13 +2,13 @@ from .raw import RawError, Record, read_raw
 from .power import (MeasureError, PowerResult, fundamental, pae, per_period,
                     whole_periods)
 from .window import (best, conduction_angle, crossing, curvature, gate_extremes,
-                     largest_stress, settled, settling_time)
+                     largest_stress, peak_per_period, settled, settling_time, switching)
 from .netlist import Device, NetlistError, flatten, parse_subcircuits
 
 __all__ = [
     "RawError", "Record", "read_raw",
     "MeasureError", "PowerResult", "fundamental", "pae", "per_period", "whole_periods",
     "best", "conduction_angle", "crossing", "curvature", "gate_extremes",
-    "largest_stress", "settled", "settling_time",
+    "largest_stress", "peak_per_period", "settled", "settling_time", "switching",
     "Device", "NetlistError", "flatten", "parse_subcircuits",
 ]

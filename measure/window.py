@@ -37,6 +37,33 @@ def gate_extremes(time, gate, freq, t0, t1):
     return float(np.mean(block.max(axis=1))), float(np.mean(block.min(axis=1)))
 
 
+def switching(time, gate, threshold, drain, freq, t0, t1):
+    """Drain at each switch turn-on (the gate rising through its threshold) and the drain's
+    mean while the gate is above it, averaged over whole periods."""
+    gate_block, _, _ = per_period(time, gate, freq, t0, t1)
+    threshold_block, _, _ = per_period(time, threshold, freq, t0, t1)
+    drain_block, _, _ = per_period(time, drain, freq, t0, t1)
+    on = gate_block > threshold_block
+    if not on.any():
+        raise MeasureError("the switch gate never crosses its threshold")
+    if on.all():
+        raise MeasureError("the switch gate never falls under its threshold")
+    flat_on = on.ravel()
+    overdrive = (gate_block - threshold_block).ravel()
+    flat_drain = drain_block.ravel()
+    rising = np.nonzero(~flat_on[:-1] & flat_on[1:])[0]
+    if rising.size == 0:
+        raise MeasureError("no switch turn-on inside the window")
+    fraction = -overdrive[rising] / (overdrive[rising + 1] - overdrive[rising])
+    at_turn_on = flat_drain[rising] + fraction * (flat_drain[rising + 1] - flat_drain[rising])
+    return float(np.mean(at_turn_on)), float(np.mean(drain_block[on]))
+
+
+def peak_per_period(time, values, freq, t0, t1):
+    block, _, _ = per_period(time, values, freq, t0, t1)
+    return float(np.mean(block.max(axis=1)))
+
+
 def curvature(envelope, k=None):
     """E(k) - (E(k-1) + E(k+1)) / 2 around the best code, or the single
     step to the neighbour at either end of the range."""
@@ -100,5 +127,5 @@ def crossing(time, values, level, rising=True, after=None):
     return float(time[i] + fraction * (time[i + 1] - time[i]))
 
 
-__all__ = ["best", "largest_stress", "conduction_angle", "gate_extremes", "curvature",
+__all__ = ["best", "largest_stress", "conduction_angle", "gate_extremes", "switching", "peak_per_period", "curvature",
            "settled", "settling_time", "crossing"]

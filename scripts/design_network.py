@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.integrate import quad
+from scipy.integrate import quad, solve_ivp
 from scipy.optimize import brentq, fsolve
 
 BAND_CENTRE = 2.44e9
@@ -45,6 +45,46 @@ def class_e(duty):
         quadrature = quad(lambda t: voltage(t) * np.cos(t + phi), off, 2 * np.pi)[0] / np.pi
         return in_phase, quadrature / in_phase, in_phase ** 2 / (2 * mean ** 2)
     raise ValueError(f"no class E solution at duty {duty}")
+
+
+def class_e_feed(duty, feed):
+    """Normalised class E figures (B*R, X/R, P*R/Vdd^2) with a dc-feed coil of w*L4 = feed*R,
+    for an ideal switch that conducts for duty of the period. The load current is taken as
+    sinusoidal, and the off-state drain voltage is integrated until zero voltage and zero slope
+    at turn-on, a periodic feed current and the load's fundamental all hold."""
+    off = 2 * np.pi * (1 - duty)
+    grid = np.linspace(0, off, 4001)
+
+    def residual(unknowns):
+        a, b, susceptance, excess, start = unknowns
+        if susceptance <= 0:
+            return [1e3] * 5
+
+        def load(t):
+            return a * np.sin(t) + b * np.cos(t)
+
+        def slope(t, state):
+            return [(state[1] - load(t)) / susceptance, (1 - state[0]) / feed]
+
+        path = solve_ivp(slope, (0, off), [0.0, start], rtol=1e-10, atol=1e-12, dense_output=True)
+        voltage = path.sol(grid)[0]
+        end_voltage, end_current = path.y[:, -1]
+        in_phase = np.trapezoid(voltage * np.sin(grid), grid) / np.pi
+        quadrature = np.trapezoid(voltage * np.cos(grid), grid) / np.pi
+        return [end_voltage, end_current - load(off), end_current + 2 * np.pi * duty / feed - start,
+                in_phase - (a - b * excess), quadrature - (b + a * excess)]
+
+    # start from the parallel-circuit solution for short feeds, from the choke solution for long ones
+    if feed < 2:
+        guess = [1.6, 0.4, 0.68, 0.0, 3.8]
+    else:
+        br, xr, _ = class_e(duty)
+        guess = [0.9, -0.6, br, xr, 0.6]
+    solution, _, status, message = fsolve(residual, guess, full_output=True)
+    if status != 1 or max(abs(e) for e in residual(solution)) > 1e-7:
+        raise ValueError(f"no class E solution at duty {duty} and feed {feed}: {message}")
+    a, b, susceptance, excess, _ = solution
+    return susceptance, excess, (a ** 2 + b ** 2) / 2
 
 
 def coil_resistance(inductance, q):
@@ -122,19 +162,23 @@ def build(w, resistance, reactance, cds, l4, l0, loaded_q, q):
     return replace(network, c0=1 / (w * (w * l0 - series)))
 
 
-def design(f0=2.44e9, vdd=1.5, resistance=100.0, theta=150.0, cds=0.8e-12, q=10.0, pi_q=1.5,
-           series_q=3.0):
+def design(f0=2.44e9, vdd=1.5, resistance=90.0, theta=170.0, feed=0.75, q=10.0, pi_q=0.9,
+           series_q=1.0):
+    """Class E with a finite dc-feed coil. The shunt capacitance and excess reactance come from
+    class_e_feed. L0 is the one that zeroes the slope of the drain susceptance with Z1 kept, where
+    one exists at a loaded Q of series_q or less, and otherwise L0 has a loaded Q of series_q."""
     w = 2 * np.pi * f0
-    br, xr, pr = class_e(theta / 360.0)
+    br, xr, pr = class_e_feed(theta / 360.0, feed)
     reactance = xr * resistance
-    l4 = feed_inductance(w, cds, br / resistance, q)
+    cds = br / (w * resistance)
+    # the coil's series resistance lowers its susceptance by 1 + 1/q^2 at the band centre
+    l4 = feed * resistance / w / (1 + (2 * np.pi * BAND_CENTRE / (w * q)) ** 2)
 
     def make(l0):
         return build(w, resistance, reactance, cds, l4, l0, pi_q, q)
 
-    # L0 runs from where C0 grows without bound to where its loss eats half of R
-    lowest = reactance / w * 1.0001
-    highest = resistance * q / (2 * 2 * np.pi * BAND_CENTRE)
+    lowest = max(reactance, 0.0) / w * 1.0001 + 1e-12
+    highest = series_q * resistance / w
     candidates = []
     for l0 in np.geomspace(lowest, highest, 200):
         try:
@@ -151,16 +195,16 @@ def design(f0=2.44e9, vdd=1.5, resistance=100.0, theta=150.0, cds=0.8e-12, q=10.
             compensated = True
             break
     else:
-        network = make(series_q * resistance / w)
+        network = make(highest)
 
     slopes = [s for _, s in candidates]
+    target = 1j * w * cds + 1 / (1j * feed * resistance) + 1 / (resistance + 1j * reactance)
     return {
         "network": network, "compensated": compensated, "w": w,
         "class_e": (br, xr, pr), "pout_w": pr * vdd ** 2 / resistance,
         "slope": network.slope(w), "slope_dropped": network.slope(w, keep_z1=False),
         "curvature": network.slope(w, order=2), "slope_range": (min(slopes), max(slopes)),
-        "admittance": network.admittance(w),
-        "target": 1j * br / resistance + 1 / (resistance + 1j * reactance),
+        "admittance": network.admittance(w), "target": target,
     }
 
 
@@ -208,7 +252,8 @@ def report(result, options):
     if options.target == "tuned":
         head = f"* tuned tank: L4 resonates {options.cds:.4g} F of shunt capacitance, series branch resonant"
     else:
-        head = f"* class e at {options.theta:g} deg: B*R = {br:.4f}, X/R = {xr:.4f}, P*R/Vdd^2 = {pr:.4f}"
+        head = (f"* class e at {options.theta:g} deg, w*L4 = {options.feed:g} R: B*R = {br:.4f}, X/R = {xr:.4f}, "
+                f"P*R/Vdd^2 = {pr:.4f}, shunt capacitance {network.cds * 1e12:.4g} pF")
     lines = [
         head,
         f"* expected pout at {options.vdd:g} V into {options.resistance:g} ohm: "
@@ -224,8 +269,8 @@ def report(result, options):
         lines.append(f"* L0 that would zero the slope: about {network_l0:.3g} H")
     elif not result["compensated"]:
         low, high = result["slope_range"]
-        lines.append(f"* warning: no L0 zeroes the slope ({low:.3g} to {high:.3g} F over the L0 range), "
-                     f"L0 set for a series Q of {options.series_q:g}")
+        lines.append(f"* no L0 up to a loaded Q of {options.series_q:g} zeroes the slope ({low:.3g} to {high:.3g} F), "
+                     f"so L0 is set for that Q")
     values = [("l4", network.l4), ("l0", network.l0), ("c0", network.c0), ("c2", network.c2),
               ("l5", network.l5), ("c3", network.c3)]
     values += [(f"r{name[1:]}", coil_resistance(value, q)) for name, value in values if name.startswith("l")]
@@ -238,13 +283,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="class E load network with reactance compensation")
     parser.add_argument("--f0", type=float, default=2.44e9)
     parser.add_argument("--vdd", type=float, default=1.5)
-    parser.add_argument("--resistance", "-r", type=float, default=100.0, help="drain resistance, ohm")
-    parser.add_argument("--theta", type=float, default=150.0, help="conduction angle, degrees")
-    parser.add_argument("--cds", type=float, default=0.8e-12, help="shunt capacitance of the core, F")
+    parser.add_argument("--resistance", "-r", type=float, default=90.0, help="drain resistance, ohm")
+    parser.add_argument("--theta", type=float, default=170.0, help="conduction angle, degrees")
+    parser.add_argument("--feed", type=float, default=0.75, help="w*L4 over the drain resistance (class E)")
+    parser.add_argument("--cds", type=float, default=1.9e-12, help="shunt capacitance of the core, F (tuned)")
     parser.add_argument("--q", type=float, default=10.0, help="coil Q at 2.44 GHz")
-    parser.add_argument("--pi-q", type=float, default=1.5, help="loaded Q of the pi section")
-    parser.add_argument("--series-q", type=float, default=3.0,
-                        help="series resonator Q used when no L0 zeroes the slope")
+    parser.add_argument("--pi-q", type=float, default=0.9, help="loaded Q of the pi section")
+    parser.add_argument("--series-q", type=float, default=1.0,
+                        help="largest loaded Q of the series resonator, used when no L0 below it zeroes the slope")
     parser.add_argument("--target", choices=["class-e", "tuned"], default="class-e",
                         help="class E waveform, or a tank tuned to the shunt capacitance")
     parser.add_argument("--l0", type=float, default=3e-9, help="series coil for --target tuned, H")
@@ -259,7 +305,7 @@ def main(argv=None):
             result = design_tuned(options.f0, options.vdd, options.resistance, options.cds, options.q,
                                   options.pi_q, options.l0)
         else:
-            result = design(options.f0, options.vdd, options.resistance, options.theta, options.cds,
+            result = design(options.f0, options.vdd, options.resistance, options.theta, options.feed,
                             options.q, options.pi_q, options.series_q)
     except ValueError as error:
         print(f"design_network: {error}", file=sys.stderr)

@@ -126,6 +126,10 @@ def run():
     gate = record[f"v({INSTANCE}.sw_gate)"]
     threshold = record[f"v({INSTANCE}.vsw)"] + GATE_MARGIN
     peak, floor = measure.gate_extremes(time, gate, freq, calibrated_start, time[-1])
+    drain = record[f"v({INSTANCE}.drain)"]
+    drain_peak = measure.peak_per_period(time, drain, freq, calibrated_start, time[-1])
+    at_turn_on, conducting = measure.switching(time, gate, threshold, drain, freq, calibrated_start, time[-1])
+    best_code, _ = measure.best(window_pae)
 
     # bias must not move while the codes are compared; vcas counts from the supply.
     # Each net carries carrier ripple, so it is averaged over the last ten periods.
@@ -144,6 +148,9 @@ def run():
         "pae_pct": calibrated.pae_pct,
         "pdc_mw": calibrated.pdc_w * 1e3,
         "pae_gap_pct": abs(max(window_pae) - calibrated.pae_pct),
+        "best_code": best_code,
+        "best_code_margin": min(best_code, CODES - 1 - best_code),
+        "pin_mw": calibrated.pin_w * 1e3,
         "bias_drift_mv": max(drifts) * 1e3,
         "latched_shortfall_mv": (max(envelope) - envelope[int(calibrated_codes[0])]) * 1e3,
         "done_ns": (done - enable) * 1e9,
@@ -153,6 +160,9 @@ def run():
         "conduction_deg": measure.conduction_angle(time, gate, threshold, freq, calibrated_start, time[-1]),
         "gate_peak_v": peak,
         "gate_floor_v": floor,
+        "class_e_peak": drain_peak / vdd,
+        "drain_turn_on_ratio": at_turn_on / vdd,
+        "drain_conducting_v": conducting,
     })
     return results
 
@@ -164,7 +174,7 @@ def main():
         print(f"pa_cal_post: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

@@ -37,6 +37,7 @@ def main():
     gate.set_ylabel("V")
     gate.legend(loc="upper right", fontsize=8)
     drain.plot(picoseconds, record["v(xdut.drain)"][shown], label="drain")
+    drain.plot(picoseconds, record["v(xdut.xcore.mid)"][shown], label="mid")
     drain.plot(picoseconds, record["v(rf_out)"][shown], label="rf_out")
     drain.set_ylabel("V")
     drain.set_xlabel("time (ps)")

@@ -34,8 +34,28 @@ def test_dropping_z1_misses_minus_two_l0_over_r_squared(l0):
     assert difference == pytest.approx(-2 * l0 / branch ** 2, rel=0.2)
 
 
+def test_class_e_parallel_circuit_textbook():
+    # parallel-circuit class E: w L = 0.732 R, w C R = 0.685, no excess reactance, P R / Vdd^2 = 1.365
+    br, xr, pr = dn.class_e_feed(0.5, 0.732)
+    assert br == pytest.approx(0.685, rel=0.01)
+    assert xr == pytest.approx(0.0, abs=0.01)
+    assert pr == pytest.approx(1.365, rel=0.01)
+
+
+def test_class_e_long_feed_tends_to_the_choke_solution():
+    br, xr, pr = dn.class_e_feed(0.5, 200)
+    choke = dn.class_e(0.5)
+    assert (br, xr, pr) == (pytest.approx(choke[0], rel=0.03), pytest.approx(choke[1], rel=0.03),
+                            pytest.approx(choke[2], rel=0.03))
+
+
+def test_class_e_shorter_feed_needs_more_capacitance_and_less_reactance():
+    short, long = dn.class_e_feed(0.47, 0.75), dn.class_e_feed(0.47, 0.9)
+    assert short[0] > long[0] and short[1] < long[1]
+
+
 def test_solved_network_is_flat_with_z1_kept():
-    result = dn.design(theta=250)
+    result = dn.design(series_q=3.0)
     assert result["compensated"]
     network = result["network"]
     scale = network.cds
@@ -50,6 +70,8 @@ def test_default_inputs_report_uncompensated():
     low, high = result["slope_range"]
     assert low > 0 and high > low
     network = result["network"]
+    assert network.l0 == pytest.approx(90 / W, rel=1e-6)
+    assert network.l4 * W / 90 == pytest.approx(0.75 / 1.01, rel=1e-6)
     assert network.pi_impedance(W).imag == pytest.approx(0, abs=1e-6)
     assert result["admittance"].imag == pytest.approx(result["target"].imag, rel=1e-6)
 

@@ -150,6 +150,27 @@ def test_conduction_angle_and_gate_extremes():
     assert (peak, floor) == (pytest.approx(1.8, abs=1e-3), pytest.approx(-0.2, abs=1e-3))
 
 
+def test_drain_at_turn_on_and_while_conducting():
+    time = np.linspace(0, 20 / FREQ, 8001)
+    phase = 2 * np.pi * FREQ * time
+    gate = 0.8 + np.sin(phase)
+    drain = 1 + np.cos(phase) + 0.5 * np.sin(phase)
+    at_turn_on, conducting = measure.switching(time, gate, 1.3, drain, FREQ, 0, 20 / FREQ)
+    # turn-on at 30 degrees, turn-off at 150 degrees, where the drain is at 0.384
+    assert at_turn_on == pytest.approx(1 + np.cos(np.pi / 6) + 0.25, abs=0.01)
+    assert conducting == pytest.approx(1 + 0.5 * np.sqrt(3) / (2 * np.pi / 3), abs=0.01)
+    assert measure.peak_per_period(time, drain, FREQ, 0, 20 / FREQ) == pytest.approx(np.sqrt(1.25) + 1, abs=1e-3)
+
+
+def test_switching_needs_a_turn_on():
+    time = np.linspace(0, 20 / FREQ, 8001)
+    gate = 0.8 + np.sin(2 * np.pi * FREQ * time)
+    with pytest.raises(MeasureError):
+        measure.switching(time, gate, 2.0, gate, FREQ, 0, 20 / FREQ)
+    with pytest.raises(MeasureError):
+        measure.switching(time, gate, -0.5, gate, FREQ, 0, 20 / FREQ)
+
+
 def test_settling():
     time = np.linspace(0, 100 / FREQ, 20001)
     amplitude = np.where(time < 30 / FREQ, 0.5, 1.0 - 0.5 * np.exp(-(time - 30 / FREQ) * FREQ / 5))

@@ -149,6 +149,13 @@ def test_end_to_end(run_folder):
     for k in range(8):
         assert values[f"envelope_code{k}_mv"] == pytest.approx(250 * amplitude(k), abs=0.5)
     assert values["latched_shortfall_mv"] == pytest.approx(0, abs=0.5)
+    assert values["best_code"] == BEST and values["best_code_margin"] == BEST
+    assert values["pin_mw"] == pytest.approx(0.2, rel=0.01)
+    # drain 1.5 + 3 sin, switch on from -asin(0.05) to pi + asin(0.05)
+    assert values["class_e_peak"] == pytest.approx(3.0, abs=0.01)
+    assert values["drain_turn_on_ratio"] == pytest.approx((1.5 - 3 * 0.05) / VDD, abs=0.02)
+    edge = np.arcsin(0.05)
+    assert values["drain_conducting_v"] == pytest.approx(1.5 + 3 * 2 * np.cos(edge) / (np.pi + 2 * edge), abs=0.02)
     # vdet climbs 10 mV over the 500 ns record, enable to done is 350 ns of it
     assert values["bias_drift_mv"] == pytest.approx(7.0, abs=0.1)
 

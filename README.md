@@ -5,24 +5,27 @@ node. It delivers 8 dBm or more into 50 ohm from a 1.4 to 1.6 V rail and is judg
 power-added efficiency after a start-up calibration that picks one of eight shunt-capacitor codes.
 
 A tuned common-source driver (nfet_g5v0d10v5) drives the gate of a cascoded switch (nfet_01v8 under
-a nfet_g5v0d10v5 cascode) with a lobe on a floor below ground, centred on a bias (vsw) that a switch
-replica holds under the switch threshold, so the switch conducts for less than half the period.
-The drain feeds a tuned load network to 50 ohm, and a 3-bit MIM bank at the drain trims its tuning.
-At enable, a state machine steps the bank through its eight codes, an envelope detector and a
-StrongARM comparator keep the code with the largest output envelope, and that code is latched.
+a nfet_g5v0d10v5 cascode) with a half-wave lobe on a flat floor near -0.1 V, centred on a bias (vsw)
+that a switch replica holds under the switch threshold, so the switch conducts for about 155° of the
+period. A native nfet_05v0_nvt rectifier on the driver's drain raises the cascode gate (vcas) about
+1 V above the supply, under a clamp that tracks the cascode's threshold, so a cascode small enough for
+class E carries the peak current. The drain feeds a class E load network to 50 ohm, and a 3-bit MIM
+bank at the drain trims its shunt capacitance. At enable, a state machine steps the bank through its
+eight codes, an envelope detector and a StrongARM comparator keep the code with the largest output
+envelope, and that code is latched.
 
 ```
 rf_in ─ Cin/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
-                                      switch ─ cascode ─ drain ─┬─ L0–C0 ─ C2–L5–C3 ─ rf_out (50 ohm)
-           beta_bias ─ vdrv, vsw, vdet, idet        bank b[2:0] ┘                       │
-                                                                 env_detector (trk, hold)┘
+                    │                 switch ─ cascode ─ drain ─┬─ L0–C0 ─ C2–L5–C3 ─ rf_out (50 ohm)
+               drv_out ─ rectifier ─ vcas ┘   bank b[2:0] ──────┘                       │
+           beta_bias ─ vdrv, vsw, vdet, idet                     env_detector (trk, hold)┘
      clk, rst_n, en ─ cal_fsm (d_cosim) ─ code[2:0], trk_rst, hold_en, cmp_clk ◄─ strongarm
                                 done ◄─┘
 ```
 
 | cell | file | contents |
 |---|---|---|
-| pa_core | circuits/pa_core.sp | driver, switch, cascode and its gate resistor, 3-bit bank of seven units |
+| pa_core | circuits/pa_core.sp | driver, switch, cascode, cascode gate rectifier, clamp and bleed, 3-bit bank of seven units |
 | pa_passives | circuits/pa_passives.sp | input match, driver tank, gate return, load network, decoupling |
 | env_detector | circuits/env_detector.sp | filtered tap, source-follower peak detector, track and hold |
 | strongarm | circuits/strongarm.sp | StrongARM latch with a pmos input pair and a set-reset latch |
@@ -31,7 +34,9 @@ rf_in ─ Cin/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
 | cal_fsm | rtl/cal_fsm.sv | calibration state machine, run in ngspice through d_cosim and Icarus |
 
 Every coil is an ideal inductor with the series resistance that gives it a Q of 10 at 2.44 GHz.
-The load network values come from `scripts/design_network.py` (`make network`).
+The load network values come from the class E target of `scripts/design_network.py` (`make network`),
+which solves class E with a finite feed coil for the drain resistance (90 ohm), conduction angle
+(170°) and feed coil (0.75 times the drain resistance).
 
 ## Results
 
