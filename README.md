@@ -41,34 +41,41 @@ which solves class E with a finite feed coil for the drain resistance (90 ohm), 
 ## Results
 
 Schematic simulations at transistor level, including the standard cells that the logic drives,
-from `signoff run signoff/remit.toml` on this commit. pa_cal enables at 20 ns and measures
-after done; corners are those of the specification (tt 1.5 V 27 °C, ss_cold 1.4 V -40 °C,
-ss_hot 1.4 V 85 °C, ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz.
+from `signoff sim` runs of each bench at each corner on this commit, and the same benches run
+whole by `signoff run signoff/remit.toml` in CI. pa_cal enables at 20 ns and measures after done;
+corners are those of the specification (tt 1.5 V 27 °C, ss_cold 1.4 V -40 °C, ss_hot 1.4 V 85 °C,
+ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz. No figure comes from an extracted layout yet.
 
 | figure | tt | worst corner | limit | run |
 |---|---|---|---|---|
-| output power after calibration | 9.21 to 9.28 dBm | 6.37 dBm (ss_hot), not met | 8 dBm min | pa_cal |
-| PAE after calibration | 26.2 to 27.6% | 18.2% (ss_hot), not met | 20% min | pa_cal |
-| calibrated PAE under the best static code | 0.30 to 0.53 points | 2.40 points (ff_cold) | 3 points max | pa_cal |
-| calibrated code | 5 | 2 (ff_cold) to 7 (ss corners) | | pa_cal |
+| output power after calibration | 9.46 to 9.50 dBm | 8.31 dBm (ss_hot) | 8 dBm min | pa_cal |
+| PAE after calibration | 24.0 to 25.2% | 21.2% (ss_hot) | 20% min | pa_cal |
+| calibrated PAE under the best static code | 0.02 to 0.06 points | 0.16 points (ss_cold) | 3 points max | pa_cal |
+| calibrated code, best static PAE code | 2, 2 to 4 | 2 to 3, 1 to 4 | best code 1 from either end | pa_cal |
 | enable to done | 342.7 ns | 342.9 ns | 600 ns max | pa_cal |
-| total supply power | 29.5 to 30.4 mW | | 75 mW max at tt | pa_cal |
-| nfet_01v8 stress | 1.81 V | 1.90 V (ff_cold) | 1.95 V max | pa_cal |
-| nfet_g5v0d10v5 stress | 4.22 V | 4.65 V (ff_cold) | 5.5 V max | pa_cal |
-| switch conduction angle | 172 to 176° | 178° | under 180° | pa_cal |
-| switch gate peak and floor, per period | 1.72 V, -0.32 V | | | pa_cal |
-| supply to reference and bias settled | 351 ns | 576 ns (ss_cold) | 1000 ns max | bias_start |
-| output after a kick, no drive | 1.8 nV | 4.8 nV (ff_cold) | 3 mV max | quiet |
-| comparator offset over envelope curvature | 0.72 to 58 over 30 samples, not met | | 1 max | offset |
-| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 0.27 mV | | 10 mV max | cal_ramp |
+| total supply power | 32.2 to 33.6 mW | 40.5 mW (ff_cold) | 75 mW max at tt | pa_cal |
+| nfet_01v8 stress | 1.74 V | 1.88 V (ff_cold) | 1.95 V max | pa_cal |
+| nfet_g5v0d10v5 stress | 4.65 V | 5.00 V (ff_cold) | 5.5 V max | pa_cal |
+| switch conduction angle | 153 to 160° | 164° (ss_cold) | under 180° | pa_cal |
+| switch gate peak and floor, per period | 1.60 to 1.68 V, -0.07 to -0.12 V | 1.75 V, -0.20 V (ff_cold) | | pa_cal |
+| drain peak over vdd at the calibrated code | 2.10 to 2.14 | | 2.7 min, not met | pa_cal |
+| drain at switch turn-on over vdd, drain while conducting | 1.06 to 1.08, 0.47 V | | | pa_cal |
+| power delivered into rf_in | 0.76 to 0.77 mW | | | pa_cal |
+| vcas, its ripple, mid's peak (code 3) | 2.51 V, 316 mV, 1.67 V | 2.70 V, 1.86 V (ff_cold) | | core_static |
+| supply to reference and bias settled | 574 ns | 764 ns (ss_cold) | 1000 ns max | bias_start |
+| output after a kick, no drive | under 1 nV | 13 nV (ff_cold) | 3 mV max | quiet |
+| latched envelope under the largest seen | 2.3 to 2.9 mV, not met | 6.9 mV (ff_cold) | 1 mV max | pa_cal |
+| comparator offset over envelope curvature | listed, comparator unchanged | | 1 max | offset |
+| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 0.14 mV (calibrated PAE 0.01 points under the best) | | 10 mV max | cal_ramp |
 | unknown outputs after reset | 0 | | 0 | fsm_sim |
 
-The drive is a lobe of 1.72 V on a floor of -0.32 V around vsw (0.63 V), a shape between a
-sine and a half-wave rectified sine (second harmonic 9% of the fundamental at tt).
-Calibration follows the output envelope: the latched code's envelope lies within 0.25 mV of the
-largest one the comparator saw at tt, and within 2.3 mV at ff_cold. The supply must be up for
-1000 ns before en rises. The figures and every unmet row are listed with their reasons in
-`signoff/pending`, and the design failures met on the way in `doc/failures.rst`.
+The gate swings as a half-wave lobe on a floor near -0.1 V around vsw (0.61 V at tt), and the
+drain sits at 0.47 V while the switch conducts. The drain's hump peaks at 2.1 times vdd rather
+than the class E figure of about 3, because the drain takes on mid's capacitance once it falls to
+mid's level. The bank's cascode and step figures are in doc/bank_figures.rst and the cascode gate
+sweep in doc/vcas_sweep.rst. The supply must be up for 1000 ns before en rises. Every unmet row is
+listed with its reason in `signoff/pending`, and the design failures met on the way in
+`doc/failures.rst`.
 
 ![pa_cal waveforms at tt](doc/pa_cal_waveforms.png)
 
@@ -84,7 +91,8 @@ calibration bench at typical, both band edges; the second runs the tests and the
 then `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Other
 targets: `make bank` (cascode and bank figures at every corner, doc/bank_figures.rst),
 `make ss_cold` (pa_cal at ss_cold), `make network` (rewrites the load network of pa_passives),
-`make saves` (probe list of pa_cal), `make plots` (the waveform plot from a pa_cal run).
+`make saves` (probe list of pa_cal), `make plots` (the waveform plot from a pa_cal run),
+`make vcas_sweep` (output power, PAE and stress against a forced cascode gate, doc/vcas_sweep.rst).
 
 The project needs `signoff`, the project's sign-off tool. Its last line is its verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
