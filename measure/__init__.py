@@ -4,6 +4,7 @@ from .power import (MeasureError, PowerResult, fundamental, pae, per_period,
 from .window import (best, conduction_angle, crossing, curvature, gate_extremes,
                      largest_stress, peak_per_period, settled, settling_time, switching)
 from .netlist import Device, NetlistError, flatten, parse_subcircuits
+from .post import PostError, environment, report
 
 __all__ = [
     "RawError", "Record", "read_raw",
@@ -11,4 +12,5 @@ __all__ = [
     "best", "conduction_angle", "crossing", "curvature", "gate_extremes",
     "largest_stress", "peak_per_period", "settled", "settling_time", "switching",
     "Device", "NetlistError", "flatten", "parse_subcircuits",
+    "PostError", "environment", "report",
 ]

@@ -17,16 +17,6 @@ PERIODS = 10
 GATE_MARGIN = 0.05
 
 
-class PostError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise PostError(f"{name} is not set")
-    return value
-
 
 def carrier(folder):
     """The run's carrier frequency: signoff's own when a row sets it, else the last .param
@@ -35,7 +25,7 @@ def carrier(folder):
         return float(os.environ["SIGNOFF_FREQ"])
     deck = os.path.join(folder, "run.sp")
     if not os.path.exists(deck):
-        raise PostError(f"SIGNOFF_FREQ is not set and {deck} is missing")
+        raise measure.PostError(f"SIGNOFF_FREQ is not set and {deck} is missing")
     value = None
     for line in open(deck):
         words = line.split()
@@ -45,16 +35,16 @@ def carrier(folder):
                 if name.lower() == "freq":
                     value = text
     if value is None:
-        raise PostError(f"SIGNOFF_FREQ is not set and {deck} sets no freq")
+        raise measure.PostError(f"SIGNOFF_FREQ is not set and {deck} sets no freq")
     try:
         return float(value)
     except ValueError:
-        raise PostError(f"freq = {value} in {deck} is not a number") from None
+        raise measure.PostError(f"freq = {value} in {deck} is not a number") from None
 
 
 def run():
-    folder = environment("SIGNOFF_DIR")
-    vdd = float(environment("SIGNOFF_VDD"))
+    folder = measure.environment("SIGNOFF_DIR")
+    vdd = float(measure.environment("SIGNOFF_VDD"))
     freq = carrier(folder)
 
     record = measure.read_raw(os.path.join(folder, "core_static.raw"))
@@ -62,7 +52,7 @@ def run():
     devices = measure.flatten(cells, CORE, INSTANCE, PORTS, {LOW_VOLTAGE, HIGH_VOLTAGE, NATIVE})
     groups = {model: [d for d in devices if d.model == model] for model in (LOW_VOLTAGE, HIGH_VOLTAGE, NATIVE)}
     if not groups[LOW_VOLTAGE] or not groups[HIGH_VOLTAGE]:
-        raise PostError(f"found {len(groups[LOW_VOLTAGE])} nfet_01v8 and {len(groups[HIGH_VOLTAGE])} "
+        raise measure.PostError(f"found {len(groups[LOW_VOLTAGE])} nfet_01v8 and {len(groups[HIGH_VOLTAGE])} "
                         f"nfet_g5v0d10v5 in {CORE}, expected both")
     needed = ["v(rf_out)", "v(rf_in)", "v(src_on)", "v(vdd)", "i(vdd)", "v(drain)", "v(sw_gate)", "v(vcas)",
               "v(vsw)", f"v({INSTANCE}.mid)"]
@@ -70,7 +60,7 @@ def run():
         needed += [f"v({node})" for node in (device.drain, device.gate, device.source) if node != "0"]
     missing = record.missing(sorted(set(needed)))
     if missing:
-        raise PostError(f"{len(missing)} needed vectors are not in {record.path}: {', '.join(missing[:6])}")
+        raise measure.PostError(f"{len(missing)} needed vectors are not in {record.path}: {', '.join(missing[:6])}")
 
     time = record.time
     t1 = time[-1]
@@ -112,16 +102,5 @@ def run():
     return results
 
 
-def main():
-    try:
-        results = run()
-    except (PostError, measure.RawError, measure.MeasureError, measure.NetlistError) as error:
-        print(f"core_static_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.report("core_static_post", run))

@@ -17,16 +17,6 @@ GATE_MARGIN = 0.05
 BIAS_PERIODS = 10
 
 
-class PostError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise PostError(f"{name} is not set")
-    return value
-
 
 def code_trace(record, vdd):
     bits = [record[f"v(code{i})"] > vdd / 2 for i in range(3)]
@@ -51,7 +41,7 @@ def code_windows(time, codes, start, stop, freq):
             windows[code] = (t0, t1)
     missing = [k for k in range(CODES) if k not in windows]
     if missing:
-        raise PostError(f"no window found for code {', '.join(map(str, missing))} "
+        raise measure.PostError(f"no window found for code {', '.join(map(str, missing))} "
                         f"between enable and done")
     return windows
 
@@ -62,19 +52,19 @@ def power(record, freq, t0, t1):
 
 
 def run():
-    folder = environment("SIGNOFF_DIR")
-    vdd = float(environment("SIGNOFF_VDD"))
-    freq = float(environment("SIGNOFF_FREQ"))
+    folder = measure.environment("SIGNOFF_DIR")
+    vdd = float(measure.environment("SIGNOFF_VDD"))
+    freq = float(measure.environment("SIGNOFF_FREQ"))
 
     record = measure.read_raw(os.path.join(folder, "pa_cal.raw"))
     netlists = [os.path.join(folder, "cells.spice"), os.path.join("circuits", f"{TOP}.sp")]
     devices = stress_devices(netlists)
     if not devices:
-        raise PostError(f"no {LOW_VOLTAGE} or {HIGH_VOLTAGE} found below {INSTANCE}")
+        raise measure.PostError(f"no {LOW_VOLTAGE} or {HIGH_VOLTAGE} found below {INSTANCE}")
     missing = record.missing(needed_vectors(devices))
     if missing:
         shown = ", ".join(missing[:6]) + (" ..." if len(missing) > 6 else "")
-        raise PostError(f"{len(missing)} needed vectors are not in {record.path}: {shown} "
+        raise measure.PostError(f"{len(missing)} needed vectors are not in {record.path}: {shown} "
                         "(run python3 scripts/make_saves.py to refresh benches/pa_cal_save.inc)")
 
     time = record.time
@@ -82,7 +72,7 @@ def run():
     done = measure.crossing(time, record["v(done)"], vdd / 2, after=enable)
     calibrated_start = done + AFTER_DONE
     if calibrated_start >= time[-1]:
-        raise PostError(f"record ends at {time[-1] * 1e9:.1f} ns, before done + 20 ns")
+        raise measure.PostError(f"record ends at {time[-1] * 1e9:.1f} ns, before done + 20 ns")
 
     codes = code_trace(record, vdd)
     windows = code_windows(time, codes, enable, done, freq)
@@ -93,7 +83,7 @@ def run():
         half = (t0 + t1) / 2
         steady, change = measure.settled(time, record["v(rf_out)"], freq, t0, t1)
         if not steady:
-            raise PostError(f"code {code} window {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns has not settled "
+            raise measure.PostError(f"code {code} window {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns has not settled "
                             f"(third and fourth quarters differ by {change:.2f} dB)")
         result = power(record, freq, half, t1)
         window_pae.append(result.pae_pct)
@@ -108,21 +98,21 @@ def run():
         t0, t1 = windows[code]
         edge = measure.crossing(time, strobe, vdd / 2, after=t0)
         if edge > t1:
-            raise PostError(f"no comparator strobe inside the code {code} window")
+            raise measure.PostError(f"no comparator strobe inside the code {code} window")
         envelope.append(float(np.interp(edge, time, trk)))
         figures[f"envelope_code{code}_mv"] = envelope[-1] * 1e3
 
     after = time >= calibrated_start
     calibrated_codes = np.unique(codes[after])
     if calibrated_codes.size != 1:
-        raise PostError(f"code changes after calibration: {calibrated_codes.tolist()}")
+        raise measure.PostError(f"code changes after calibration: {calibrated_codes.tolist()}")
     calibrated = power(record, freq, calibrated_start, time[-1])
 
     settle = measure.settling_time(time, record["v(rf_out)"], freq, enable, time[-1])
     low = [device for device in devices if device.model == LOW_VOLTAGE]
     high = [device for device in devices if device.model == HIGH_VOLTAGE]
     if not low or not high:
-        raise PostError(f"found {len(low)} nfet_01v8 and {len(high)} nfet_g5v0d10v5, expected both")
+        raise measure.PostError(f"found {len(low)} nfet_01v8 and {len(high)} nfet_g5v0d10v5, expected both")
     gate = record[f"v({INSTANCE}.sw_gate)"]
     threshold = record[f"v({INSTANCE}.vsw)"] + GATE_MARGIN
     peak, floor = measure.gate_extremes(time, gate, freq, calibrated_start, time[-1])
@@ -167,16 +157,5 @@ def run():
     return results
 
 
-def main():
-    try:
-        results = run()
-    except (PostError, measure.RawError, measure.MeasureError, measure.NetlistError) as error:
-        print(f"pa_cal_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.report("pa_cal_post", run))

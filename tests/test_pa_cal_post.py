@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
 
-from make_cases import write_raw  # noqa: E402
+from make_cases import CORE_CELL, write_raw  # noqa: E402
 from measure.pa_cal import needed_vectors, stress_devices  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -17,12 +17,7 @@ VDD = 1.5
 STEP = 10e-12
 BEST = 3
 
-CELLS = """
-.subckt pa_core drv_in drv_out sw_gate drain vcas b0 b1 b2 vdd vss
-xsw mid sw_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=201 ps=201
-xcas drain vcas mid vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201
-.ends
-.subckt pa_passives rf_in drv_in drv_out sw_gate drain rf_out vcas vdrv vsw vdd vss
+CELLS = CORE_CELL + """.subckt pa_passives rf_in drv_in drv_out sw_gate drain rf_out vcas vdrv vsw vdd vss
 .ends
 .subckt env_detector rf_out vdet idet trk_rst hold_en trk hold vdd vss
 .ends
