@@ -8,7 +8,7 @@ RUN ?= build/signoff/remit.sim.pa_cal/spec/pa_cal/tt_freq_2400000000.0
 # benches run python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build pa_cal test unit signoff saves network fsm bank vcas_sweep ss_cold plots clean
+.PHONY: all build pa_cal test unit signoff saves network fsm bank vcas_sweep ss_cold crossings plots clean
 
 all: build
 
@@ -56,6 +56,10 @@ vcas_sweep: build
 
 ss_cold: build
 	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner ss_cold
+
+# shortest benches at the corner crossings, doc/crossings.rst; CI never runs signoff/crossings/
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs 3
 
 # waveforms of a pa_cal run, after make pa_cal
 plots: build

@@ -29,8 +29,9 @@ xpsw2 vsw pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 xnsw vsw vsw vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.05 as=3.05 pd=25.8 ps=25.8 $ 5 um fingers as in the switch, 50 mv under threshold
 
 * driver replica
-xpdrv vdrv pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua
-xndrv vdrv vdrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5 $ 0.25 ua per um, under threshold so the idle driver has too little gain to oscillate
+xpdrv vdrv pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua, charges the driver's 4 pf dc block in time
+xpdrv2 vdrv pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xndrv vdrv vdrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2.5 ua per um, near threshold for gain with the gate swing of a passive match
 
 * detector gate bias
 xpdet vdet pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua

@@ -3,8 +3,11 @@
 
 * driver
 * 300 um holds drv_out near ground for most of the input's positive half, which gives the
-* switch gate its flat floor, and lets L2 lift drv_out to about 4 V for the rectifier
-xdrv drv_out drv_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+* switch gate its flat floor, and lets L2 lift drv_out to about 3.5 V for the rectifier
+xdrv drv_mid drv_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+* The cascode keeps drv_out off the driver's gate-drain capacitance. Without it the tuned input
+* and the driver tank oscillate on their own once driven, and keep running with the input removed.
+xdrvcas drv_out vcas drv_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
 * output switch and cascode
 * 1.6 ohm at full gate, small beside the cascode
@@ -38,6 +41,7 @@ cw_drain drain vss 20f
 cw_mid mid vss 15f
 cw_gate sw_gate vss 10f
 cw_drv drv_out vss 8f
+cw_drv_mid drv_mid vss 3f
 cw_vcas vcas vss 5f
 .ends pa_core
 

@@ -4,8 +4,9 @@ Remit is a self-calibrating 2.4 GHz power amplifier IP on SKY130 for the transmi
 node. It delivers 8 dBm or more into 50 ohm from a 1.4 to 1.6 V rail and is judged by its
 power-added efficiency after a start-up calibration that picks one of eight shunt-capacitor codes.
 
-A tuned common-source driver (nfet_g5v0d10v5) drives the gate of a cascoded switch (nfet_01v8 under
-a nfet_g5v0d10v5 cascode) with a half-wave lobe on a flat floor near -0.1 V, centred on a bias (vsw)
+A tuned common-source driver (nfet_g5v0d10v5, cascoded from vcas so that it cannot oscillate through
+its gate-drain capacitance) drives the gate of a cascoded switch (nfet_01v8 under a nfet_g5v0d10v5
+cascode) with a half-wave lobe on a flat floor near -0.1 V, centred on a bias (vsw)
 that a switch replica holds under the switch threshold, so the switch conducts for about 155° of the
 period. A native nfet_05v0_nvt rectifier on the driver's drain raises the cascode gate (vcas) about
 1 V above the supply, under a clamp that tracks the cascode's threshold, so a cascode small enough for
@@ -15,7 +16,7 @@ eight codes, an envelope detector and a StrongARM comparator keep the code with 
 envelope, and that code is latched.
 
 ```
-rf_in ─ Cin/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
+rf_in ─ Csh/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
                     │                 switch ─ cascode ─ drain ─┬─ L0–C0 ─ C2–L5–C3 ─ rf_out (50 ohm)
                drv_out ─ rectifier ─ vcas ┘   bank b[2:0] ──────┘                       │
            beta_bias ─ vdrv, vsw, vdet, idet                     env_detector (trk, hold)┘
@@ -92,7 +93,9 @@ then `signoff run` whole on each configuration in signoff/ and prints signoff/pe
 targets: `make bank` (cascode and bank figures at every corner, doc/bank_figures.rst),
 `make ss_cold` (pa_cal at ss_cold), `make network` (rewrites the load network of pa_passives),
 `make saves` (probe list of pa_cal), `make plots` (the waveform plot from a pa_cal run),
-`make vcas_sweep` (output power, PAE and stress against a forced cascode gate, doc/vcas_sweep.rst).
+`make vcas_sweep` (output power, PAE and stress against a forced cascode gate, doc/vcas_sweep.rst),
+`make crossings` (each block's shortest bench at the corner crossings that CI leaves out,
+doc/crossings.rst).
 
 The project needs `signoff`, the project's sign-off tool. Its last line is its verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
@@ -112,6 +115,6 @@ a clean clone, which ends in `make test`) took 23 minutes of wall time and 84 CP
 | benches/ | ngspice decks, the Icarus reset test, block testbenches in benches/blocks |
 | measure/ | the measurement package (raw files, PAE, windows, stress, netlist flattening) |
 | scripts/ | post-processing, the design script, command benches, plots |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| signoff/ | the configuration, the copy of the locked limits and the pending list; signoff/crossings/ is never run by CI |
 | tests/ | pytest tests; tests/cases holds their generated inputs and the generator |
-| doc/ | design review, design failures, bank figures |
+| doc/ | design review, design failures, bank figures, corner crossings |
