@@ -199,6 +199,31 @@ and bias_start gave 1011 ns (100 ns ramp) and 1296 ns (10 µs ramp) at ss_cold, 
 
 Fix: the decoupling returns to vdd, so vcas follows the ramp at once and the bleed only trims it.
 
+Driver oscillation once driven
+------------------------------
+
+At the crossing of fast transistors with a 1.4 V supply at 85 °C (res and cap low), pa_cal at
+2.40 GHz failed its own settling check: rf_out beat with a tone near 2.49 GHz, its amplitude
+swinging from 0.07 to 0.81 V period by period. With the drive cut after 50 ns in a static deck,
+the amplifier kept running at every corner but ss_hot (0.95 V on rf_out at 2.45 GHz at tt, 1.22 V
+at ss transistors with a 1.6 V supply and −40 °C), and it kept running with vcas forced and with
+the switch drain grounded.
+
+Cause: the tuned input and the driver tank oscillate through the driver's gate-drain
+capacitance. The gate conductance behind the input network is negative (−0.98 mS at tt). At the
+four corners the 0 dBm input locks the oscillation, and at the fast-hot crossing, with the MIMs
+11% low, 2.40 GHz lies outside the lock range. The quiet bench kicks an idle driver biased under
+threshold, so it never starts the oscillation. The same regeneration lifted the switch gate to
+1.975 V of gate-source voltage at the drive's turn-on at the slow-cold 1.6 V crossing.
+
+Fix: a nfet_g5v0d10v5 cascode of the driver's width, its gate on vcas, isolates drv_out from the
+driver's gate. The shunt-coil input match no longer fit (1.8 to 6.5 dBm at tt with it retuned),
+so it became a shunt capacitor at the port, a series coil and a DC block, with the gate biased
+from vdrv through 15 kohm. L2 went to 6.8 nH and C1 to 0.72 pF to keep drv_out's peak for the
+rectifier, and the driver replica runs at 2.5 µA/µm, 20 µA in all, so vdrv charges the DC block
+within bias_start. With the drive cut the amplifier is silent at tt, ff_cold and the first three
+crossings, and pa_cal at the fast-hot crossing gives 8.44 and 8.40 dBm.
+
 Class E peak under 2.7 times the supply
 ---------------------------------------
 
