@@ -2,7 +2,6 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER ?= tt
 RUN ?= build/signoff/remit.sim.pa_cal/spec/pa_cal/tt_freq_2400000000.0
 
 # benches run python3 from PATH, so the project's environment goes first
@@ -23,8 +22,9 @@ build/cal_fsm.vvp: rtl/cal_fsm.sv
 	iverilog -g2012 -o $@ $<
 
 # calibration bench at typical, both band edges
+# the crossing rows set their own vdd and temp, so the corner's own are given back here
 pa_cal: build
-	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner $(CORNER)
+	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner tt --at vdd=1.5 --at temp=27
 
 unit: build
 	$(PYTHON) -m pytest -q tests
@@ -55,7 +55,7 @@ vcas_sweep: build
 	$(PYTHON) scripts/vcas_sweep.py > doc/vcas_sweep.rst
 
 ss_cold: build
-	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner ss_cold
+	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner ss_cold --at vdd=1.4 --at temp=-40
 
 # shortest benches at the corner crossings, doc/crossings.rst; CI never runs signoff/crossings/
 crossings: build
