@@ -126,7 +126,7 @@ Findings on the first cut and on the class E revision
 
 W1 to W6 came from reading the first cut's netlists and pa_cal waveforms. D1 to D5 were raised
 against the revised plan by hand calculation. The entries below are those taken with the raised
-cascode gate. Figures are from ``signoff sim`` runs of pa_cal and core_static on the schematic.
+cascode gate and with the crossings. Figures are from ``signoff sim`` runs of pa_cal and core_static on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ cascode gate. Figures are from ``signoff sim`` runs of pa_cal and core_static on
      - serious
      - vcas is raised about 1 V above the supply by a native rectifier from drv_out, the cascode
        is 1000 µm and the load is the class E network of the design script. The drain now sits
-       at 0.47 V while the switch conducts and peaks at 2.1 times vdd at tt. The 2.7 times that
+       at 0.51 V while the switch conducts and peaks at 2.2 times vdd at tt. The 2.7 times that
        was set as the class E mark is not reached (see the design failures).
      - class_e_peak row (listed); pa_cal prints drain_turn_on_ratio and drain_conducting_v
    * - W2
@@ -156,14 +156,26 @@ cascode gate. Figures are from ``signoff sim`` runs of pa_cal and core_static on
      - vcas carried 0.3 V of carrier ripple.
      - minor
      - The cascode is smaller per unit of current and its gate decoupling is 7 pF. The ripple is
-       still 0.23 to 0.42 V peak to peak, most of it the cascode's channel charge against mid.
+       still 0.14 to 0.26 V peak to peak at code 3, most of it the cascode's channel charge against mid.
        It is printed and left, because mid's peak and the switch stress include it.
      - core_static prints vcas_ripple_mv; stress_lv
    * - W5
      - The input match delivered 0.32 mW of the 1 mW available.
      - minor
-     - Match redone for the wider driver: 0.76 to 0.77 mW at tt.
+     - A shunt capacitor, a series coil and a DC block, taken with the driver cascode: 0.98 mW
+       at tt and 0.95 mW at worst (ss_hot).
      - pa_cal prints pin_mw
+   * - W6
+     - At ff, 1.4 V, 85 °C the output was 7.6 to 7.7 dBm, and at ss, 1.6 V, −40 °C the switch's
+       gate-source voltage reached 2.06 V at the drive's turn-on. The four corners leave both out.
+     - serious
+     - The crossings are run on each block's shortest bench (``make crossings``,
+       doc/crossings.rst). They showed that the driver oscillated through its gate-drain
+       capacitance once driven, which the first crossing exposed as an unsettled window. The
+       driver is now cascoded with its gate on vcas and has a series-coil input match. pa_cal
+       gives 8.40 to 8.44 dBm at the first crossing and 1.80 V of nfet_01v8 stress at the second.
+     - pout_cal_ff_hot_1v4 and stress_lv_ss_cold_1v6 rows; silent_after_drive row at every
+       corner; doc/crossings.rst
    * - D1
      - Off bank units left 0.84 of their step on the drain, and code 0 sat above the optimum.
      - serious
@@ -175,11 +187,11 @@ cascode gate. Figures are from ``signoff sim`` runs of pa_cal and core_static on
        with the first cut's floor.
      - serious
      - Gate floor -0.01 to -0.2 V and a clamp whose replica tracks the cascode threshold. The
-       worst nfet_01v8 stress is 1.88 V, at ff_cold.
+       worst nfet_01v8 stress is 1.83 V, at ff_cold.
      - stress_lv at every corner; core_static
    * - D5
      - Class E needs about 50 mA at ss_hot, more than a 550 µm cascode gives with a 2.4 V gate.
      - serious
      - Native rectifier only, and a 1000 µm cascode because vcas reaches only 2.2 V at ss_hot.
-       pout_cal is 8.31 dBm and pae_cal 21.2% there.
+       pout_cal is 8.56 dBm and pae_cal 21.9% there.
      - pout_cal and pae_cal at ss_hot

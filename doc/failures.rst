@@ -224,10 +224,44 @@ rectifier, and the driver replica runs at 2.5 µA/µm, 20 µA in all, so vdrv ch
 within bias_start. With the drive cut the amplifier is silent at tt, ff_cold and the first three
 crossings, and pa_cal at the fast-hot crossing gives 8.44 and 8.40 dBm.
 
+Envelope ranked by the second harmonic
+--------------------------------------
+
+In static runs of the whole amplifier at tt and 2.40 GHz, the envelope at trk fell steadily from
+code 0 to code 7 while the output peaked at code 4. pa_cal showed the same fall at every corner,
+so the calibrated code (2 at tt) was not the best one.
+
+Cause: rf_out carries 6.5 to 13% of second harmonic, and its amplitude and phase move with the
+code by more than the fundamental's curvature does. The follower reads the peak, and the two-pole
+tap leaves enough of the harmonic to set it. The tap is 0.31 of rf_out, not the half it was drawn
+for, and a passive tap near 0.6 must keep its poles too close to the carrier to filter more.
+
+Fix, built on a branch and not yet in the product: a native trough clamp holds the follower
+gate's trough at vdet, so the follower reads peak to peak and the harmonic falls to second order,
+and a native buffer drives trk. The envelope then peaks at the output's best code at seven of the
+eight corner and band-edge cases. Its curvature at trk is 0.09 to 0.21 mV, well under the 1 mV
+that the plan assumed.
+
+Preamplifier kickback on hold alone
+-----------------------------------
+
+With the buffered detector and a double-tail comparator whose nfet_01v8_lvt pair is 500 µm a
+side, pa_cal at tt latched code 7 at both band edges. At each strobe trk minus hold rose by
+50 mV within 2 ns, and every comparison was won by trk.
+
+Cause: the pair's channel forms when the tail is pulled down and draws its charge from both
+inputs. The buffer refills trk at once and hold, a bare capacitor, drops. Hold also ended the
+copy 13 to 16 mV above trk. Doubling trk and hold to 2 pF changed neither.
+
+Fix: not found yet. trk must meet the comparator through the same impedance as hold, for
+example through a sampling switch that matches the hold switch and opens before the preamplifier
+starts. The detector and comparator of the product stay the earlier ones meanwhile.
+
 Class E peak under 2.7 times the supply
 ---------------------------------------
 
-The drain's peak at the calibrated code is 2.10 to 2.14 times vdd at tt (pa_cal), under the
+The drain's peak at the calibrated code is 2.23 to 2.26 times vdd at tt (pa_cal, with the cascoded
+driver; 2.10 to 2.14 before it), under the
 project's own row of 2.7. When the drain falls back to mid's level (about 1.5 V) the cascode
 conducts again and the drain carries mid's capacitance as well, so the hump ends on a shoulder
 and the shunt capacitance at the optimum is about twice the ideal switch's. Attempts, in static

@@ -7,7 +7,7 @@ power-added efficiency after a start-up calibration that picks one of eight shun
 A tuned common-source driver (nfet_g5v0d10v5, cascoded from vcas so that it cannot oscillate through
 its gate-drain capacitance) drives the gate of a cascoded switch (nfet_01v8 under a nfet_g5v0d10v5
 cascode) with a half-wave lobe on a flat floor near -0.1 V, centred on a bias (vsw)
-that a switch replica holds under the switch threshold, so the switch conducts for about 155° of the
+that a switch replica holds under the switch threshold, so the switch conducts for about 171° of the
 period. A native nfet_05v0_nvt rectifier on the driver's drain raises the cascode gate (vcas) about
 1 V above the supply, under a clamp that tracks the cascode's threshold, so a cascode small enough for
 class E carries the peak current. The drain feeds a class E load network to 50 ohm, and a 3-bit MIM
@@ -49,32 +49,37 @@ ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz. No figure comes from an extra
 
 | figure | tt | worst corner | limit | run |
 |---|---|---|---|---|
-| output power after calibration | 9.46 to 9.50 dBm | 8.31 dBm (ss_hot) | 8 dBm min | pa_cal |
-| PAE after calibration | 24.0 to 25.2% | 21.2% (ss_hot) | 20% min | pa_cal |
-| calibrated PAE under the best static code | 0.02 to 0.06 points | 0.16 points (ss_cold) | 3 points max | pa_cal |
-| calibrated code, best static PAE code | 2, 2 to 4 | 2 to 3, 1 to 4 | best code 1 from either end | pa_cal |
-| enable to done | 342.7 ns | 342.9 ns | 600 ns max | pa_cal |
-| total supply power | 32.2 to 33.6 mW | 40.5 mW (ff_cold) | 75 mW max at tt | pa_cal |
-| nfet_01v8 stress | 1.74 V | 1.88 V (ff_cold) | 1.95 V max | pa_cal |
-| nfet_g5v0d10v5 stress | 4.65 V | 5.00 V (ff_cold) | 5.5 V max | pa_cal |
-| switch conduction angle | 153 to 160° | 164° (ss_cold) | under 180° | pa_cal |
-| switch gate peak and floor, per period | 1.60 to 1.68 V, -0.07 to -0.12 V | 1.75 V, -0.20 V (ff_cold) | | pa_cal |
-| drain peak over vdd at the calibrated code | 2.10 to 2.14 | | 2.7 min, not met | pa_cal |
-| drain at switch turn-on over vdd, drain while conducting | 1.06 to 1.08, 0.47 V | | | pa_cal |
-| power delivered into rf_in | 0.76 to 0.77 mW | | | pa_cal |
-| vcas, its ripple, mid's peak (code 3) | 2.51 V, 316 mV, 1.67 V | 2.70 V, 1.86 V (ff_cold) | | core_static |
-| supply to reference and bias settled | 574 ns | 764 ns (ss_cold) | 1000 ns max | bias_start |
-| output after a kick, no drive | under 1 nV | 13 nV (ff_cold) | 3 mV max | quiet |
-| latched envelope under the largest seen | 2.3 to 2.9 mV, not met | 6.9 mV (ff_cold) | 1 mV max | pa_cal |
-| comparator offset over envelope curvature | listed, comparator unchanged | | 1 max | offset |
-| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 0.14 mV (calibrated PAE 0.01 points under the best) | | 10 mV max | cal_ramp |
+| output power after calibration | 9.77 to 9.78 dBm | 8.56 dBm (ss_hot) | 8 dBm min | pa_cal |
+| PAE after calibration | 24.7% | 21.9% (ss_hot) | 20% min | pa_cal |
+| calibrated PAE under the best static code | 0.26 to 0.47 points | 0.47 points (tt) | 3 points max | pa_cal |
+| calibrated code, best static PAE code | 2, 4 | 2 to 4, 2 to 4 | best code 1 from either end | pa_cal |
+| enable to done | 342.7 ns | 342.9 ns (ss_cold) | 600 ns max | pa_cal |
+| total supply power | 34.5 mW | 41.3 mW (ff_cold) | 75 mW max at tt | pa_cal |
+| nfet_01v8 stress | 1.70 V | 1.83 V (ff_cold) | 1.95 V max | pa_cal |
+| nfet_g5v0d10v5 stress | 3.19 V | 3.33 V (ff_cold) | 5.5 V max | pa_cal |
+| switch conduction angle | 171° | 174° (ss_hot) | under 180° | pa_cal |
+| switch gate peak and floor, per period | 1.51 to 1.53 V, -0.15 to -0.16 V | 1.58 V, -0.16 V (ff_cold) | | pa_cal |
+| drain peak over vdd at the calibrated code | 2.23 to 2.26 | | 2.7 min, not met | pa_cal |
+| drain at switch turn-on over vdd, drain while conducting | 1.04 to 1.05, 0.51 V | | | pa_cal |
+| power delivered into rf_in | 0.98 mW | 0.95 mW (ss_hot) | | pa_cal |
+| vcas, its ripple, mid's peak (code 3, 2.44 GHz) | 2.22 V, 196 mV, 1.40 V | vcas 1.93 V (ss_hot); 2.50 V, 1.66 V (ff_cold) | | core_static |
+| supply to reference and bias settled | | 831 ns (ss_cold) | 1000 ns max | bias_start |
+| output after a kick, no drive | | 0.13 µV (ff_cold) | 3 mV max | quiet |
+| output 50 to 80 ns after a 60 ns drive is removed | | 2.0 µV (ff_cold) | 3 mV max | drive_cut |
+| output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C | | 8.40 dBm, 1.80 V | 8 dBm min, 1.95 V max | pa_cal |
+| latched envelope under the largest seen | 0.96 to 2.6 mV, not met | 8.1 mV (ff_cold) | 1 mV max | pa_cal |
+| comparator offset over envelope curvature | 25 at worst, not met, comparator unchanged | | 1 max | offset |
+| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 6.4 mV (calibrated PAE 0.16 points under the best) | | 10 mV max | cal_ramp |
 | unknown outputs after reset | 0 | | 0 | fsm_sim |
 
-The gate swings as a half-wave lobe on a floor near -0.1 V around vsw (0.61 V at tt), and the
-drain sits at 0.47 V while the switch conducts. The drain's hump peaks at 2.1 times vdd rather
-than the class E figure of about 3, because the drain takes on mid's capacitance once it falls to
-mid's level. The bank's cascode and step figures are in doc/bank_figures.rst and the cascode gate
-sweep in doc/vcas_sweep.rst. The supply must be up for 1000 ns before en rises. Every unmet row is
+The gate swings as a lobe on a floor near -0.15 V around vsw (0.63 V at tt) and conducts for
+171°, and the drain sits at 0.51 V while the switch conducts. The drain's hump peaks at 2.2 times
+vdd rather than the class E figure of about 3, because the drain takes on mid's capacitance once
+it falls to mid's level. The detector still ranks the codes partly by rf_out's second harmonic,
+so the calibrated code (2 at tt) lies two codes under the best static one, 0.26 to 0.47 points of
+PAE below it. The bank's cascode and step figures are in doc/bank_figures.rst and the cascode gate
+sweep in doc/vcas_sweep.rst, which was run before the driver was cascoded and the input match
+redone. The corner crossings are in doc/crossings.rst. The supply must be up for 1000 ns before en rises. Every unmet row is
 listed with its reason in `signoff/pending`, and the design failures met on the way in
 `doc/failures.rst`.
 
