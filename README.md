@@ -108,7 +108,7 @@ signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, GNU make
 venv, and the sky130A PDK under $PDK_ROOT.
 
 One pa_cal run (one corner, one frequency) takes about 4 CPU-minutes. The whole of CI (`.ci/run` on
-a clean clone, which ends in `make test`) took 23 minutes of wall time and 84 CPU-minutes on
+a clean clone, which ends in `make test`) took 16.5 minutes of wall time and 78 CPU-minutes on
 8 cores; the longest single run is cal_ramp, about 12 CPU-minutes.
 
 ## Layout of the repository
