@@ -1,47 +1,72 @@
-* envelope detector with track and hold capacitors
+* peak-to-peak envelope detector with sampled track and hold capacitors
 
 .subckt env_detector rf_out vdet idet trk_rst hold_en trk hold vdd vss
 
-* tap and gate bias
-* Two rc poles near 2.44 GHz take the harmonics out of the tap. The output
-* carries a second harmonic of 10 to 20% that moves with the code, and a
-* peak detector would otherwise rank codes by it.
-xctop rf_out tap1 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pf, 220 ohm at 2.44 ghz
-xrlp1 tap1 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ 650 ohm, first pole
-xclp1 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf
-xrlp2 tap2 gate vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ 650 ohm, second pole
-xcbot gate vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 ff, follower cgs completes it
-xrbias vdet gate vss sky130_fd_pr__res_high_po_0p35 l=45 $ 50 kohm, far above the tap impedance
+* tap
+xctop rf_out tap sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pf, the load the output network was designed with
+xrlp tap gate vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ 650 ohm, one pole near the carrier against the third harmonic
+xclp gate vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 $ 110 ff, sets the tap near one half
 
-* follower, its source is the peak node
-xnfol vdd gate idet vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6 $ recharges trk and hold within the 10 ns copy
-xcpk idet vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.5 pf, sets the peak-node pole
+* trough clamp
+* The gate's trough is clamped to a buffered copy of vdet, so the follower reads the
+* tap's peak to peak. The second harmonic of rf_out moves the peak and the trough
+* alike and drops out to first order, so codes are ranked by the fundamental.
+* The clamp recharges the tap each time the envelope steps, and vdet alone would
+* take tens of ns to recover from that charge.
+xnref vdd vdet cref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnrs1 cref idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua
+xnrs2 cref idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xccref cref vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf
+xnclamp cref cref gate vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbleed gate cref vss sky130_fd_pr__res_high_po_0p35 l=45 $ about 10 ua back to cref, so the clamp follows a falling envelope within a few ns
+
+* peak follower
+xnfol vdd gate pk vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24.6 ps=30.8 $ 1 ua/um as in the vdet replica, whose threshold it takes off
+xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, the peak settles within 15 ns of a code step
+xnpk pk idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua
+xnpk2 pk idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ripple filter
-xrflt idet trk vss sky130_fd_pr__res_high_po_0p35 l=0.7 $ filters the peak-node ripple, short enough for a one-copy hold
-xctrk trk vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf track
-xnrst trk trk_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so trk dips a few mv and recovers within the track time
+xrflt pk flt vss sky130_fd_pr__res_high_po_0p35 l=9 $ 10 kohm
+xcflt flt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, a 2 ns pole
 
-* hold
-xnhold trk hold_en hold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ settles hold on 1.5 pf within the 10 ns copy
-xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ equal to ctrk
+* buffer
+xnbuf vdd flt env vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=8 ad=5.8 as=6.5 pd=49.2 ps=55.6 $ with the switch, settles trk within the 10 ns track
+xnbs1 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 120 ua
+xnbs2 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs3 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs4 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs5 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs6 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs7 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs8 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs9 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs10 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs11 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbs12 env idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* charge injection
-* The hold switch dumps about 3 mV of channel charge on hold when it opens, more than
-* the envelope step between codes. A half-size dummy, driven the other way, takes it back.
+* switch drive
+xptinv trk_rstb trk_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xntinv trk_rstb trk_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xphinv hold_enb hold_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnhinv hold_enb hold_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xndum hold hold_enb hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the hold switch
 
-* the peak node behind the filter resistor takes part of the comparator kickback on trk,
-* so hold gets the same resistor and capacitor to keep the kickback common mode
-xrdum hold hdum vss sky130_fd_pr__res_high_po_0p35 l=0.7
-xcdum hdum vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* track and hold
+* trk and hold are sampled by equal native switches from the same buffer, so both are
+* bare capacitors when the comparator strobes and its kickback is common mode. Each
+* switch has a half-size dummy driven the other way against its channel charge.
+xntrk env trk_rst trk vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.3 ps=24.6 $ native, on at 0.8 v from a 1.4 v gate
+xndtrk trk trk_rstb trk vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+xctrk trk vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pf, holds the preamplifier's common-mode kick to about 0.4 v
+xnhold env hold_en hold vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.3 ps=24.6
+xndhold hold hold_enb hold vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ equal to ctrk
 
 * wire loads (estimated)
 cwtrk trk vss 5f
 cwhold hold vss 5f
-cwpk idet vss 5f
-cwdum hdum vss 5f
+cwpk pk vss 5f
+cwenv env vss 10f
+cwgate gate vss 3f
 
 .ends env_detector

@@ -1,4 +1,4 @@
-* strongarm comparator, pmos input, with nand set-reset latch
+* double-tail comparator, nmos preamplifier ahead of the latch, with nand set-reset latch
 
 .subckt strongarm inp inn clk out vdd vss
 
@@ -6,22 +6,32 @@
 xpck clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnck clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail and input pair
-xptail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xpinp xp inp tail vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=64.7 ps=86.3 $ kickback onto the 1 pf track and hold sets the size, not offset; l 0.15 for headroom at the 0.28 v input
-xpinn xn inn tail vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=64.7 ps=86.3
+* preamplifier
+* In reset the pair's source and drains are pulled to vdd, so every strobe starts
+* from the same charge and its kickback on trk and hold returns in full. A floating
+* node here once left a 40 mv step on hold after the first strobe.
+xntail src clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ decides within 2 ns of the strobe at ss_cold
+xpsrc src clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xninp cp inp src vss sky130_fd_pr__nfet_01v8_lvt w=500 l=1 nf=20 ad=36.25 as=37.7 pd=529 ps=551 $ 500 um2 a side for a 0.4 mv offset sigma
+xninn cn inn src vss sky130_fd_pr__nfet_01v8_lvt w=500 l=1 nf=20 ad=36.25 as=37.7 pd=529 ps=551
+xprcp cp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprcn cn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncp dip vdd cp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the integrating nodes off the pair's drains
+xncn din vdd cn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppp dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppn din clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch
-xplp outn outp xp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.22 as=1.22 pd=11.2 ps=11.2
-xpln outp outn xn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.22 as=1.22 pd=11.2 ps=11.2
-xnlp outn outp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnln outp outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* reset to vss while clk is low
-xnrxp xp clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnrxn xn clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnrop outp clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnron outn clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each integrating node holds its own latch output low until it falls, so the side
+* whose input is higher rises first. The release devices are large, because their
+* mismatch is divided only by the preamplifier's gain of about 20.
+xptl tl clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xplp outp outn tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpln outn outp tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlp outp outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnln outn outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnrp outp dip vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+xnrn outn din vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 
 * output inverters, equal loads on both sides
 xpip setb outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,8 +50,10 @@ xnm1 outb rstb nb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xnm2 nb out vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads (estimated)
-cwxp xp vss 2f
-cwxn xn vss 2f
-cwtail tail vss 5f
+cwdip dip vss 3f
+cwdin din vss 3f
+cwsrc src vss 10f
+cwcp cp vss 5f
+cwcn cn vss 5f
 
 .ends strongarm

@@ -236,26 +236,53 @@ code by more than the fundamental's curvature does. The follower reads the peak,
 tap leaves enough of the harmonic to set it. The tap is 0.31 of rf_out, not the half it was drawn
 for, and a passive tap near 0.6 must keep its poles too close to the carrier to filter more.
 
-Fix, built on a branch and not yet in the product: a native trough clamp holds the follower
-gate's trough at vdet, so the follower reads peak to peak and the harmonic falls to second order,
-and a native buffer drives trk. The envelope then peaks at the output's best code at seven of the
-eight corner and band-edge cases. Its curvature at trk is 0.09 to 0.21 mV, well under the 1 mV
-that the plan assumed.
+Fix: a native trough clamp holds the follower gate's trough at a buffered copy of vdet, so the
+follower reads peak to peak and the harmonic falls to second order. The tap's second pole was
+dropped, which raised the gate's swing to about 1 V at tt, and the envelope curvature at trk near
+the best code went from 0.1 to 0.2 mV to 0.80 to 0.86 mV (offset bench, tt, 30 samples, first
+build of this detector). A native buffer drives trk.
 
 Preamplifier kickback on hold alone
 -----------------------------------
 
-With the buffered detector and a double-tail comparator whose nfet_01v8_lvt pair is 500 µm a
-side, pa_cal at tt latched code 7 at both band edges. At each strobe trk minus hold rose by
-50 mV within 2 ns, and every comparison was won by trk.
+With the buffered detector driving trk directly and a double-tail comparator whose
+nfet_01v8_lvt pair is 500 µm a side, pa_cal at tt latched code 7 at both band edges. At each
+strobe trk minus hold rose by 50 mV within 2 ns, and every comparison was won by trk.
 
 Cause: the pair's channel forms when the tail is pulled down and draws its charge from both
-inputs. The buffer refills trk at once and hold, a bare capacitor, drops. Hold also ended the
-copy 13 to 16 mV above trk. Doubling trk and hold to 2 pF changed neither.
+inputs. The buffer refilled trk at once and hold, a bare capacitor, dropped. Doubling trk and hold
+to 2 pF changed neither.
 
-Fix: not found yet. trk must meet the comparator through the same impedance as hold, for
-example through a sampling switch that matches the hold switch and opens before the preamplifier
-starts. The detector and comparator of the product stay the earlier ones meanwhile.
+Fix: trk is sampled from the buffer by a native switch equal to the hold switch, from mid clock 0
+to mid clock 1, so both are bare 1.5 pF capacitors when the comparator strobes and the kickback
+is common mode. In a scratch deck with a synthetic output of fixed amplitude the two samples agree
+within 10 µV at every corner.
+
+Comparator nodes left floating in reset
+---------------------------------------
+
+The first preamplifier of the sampled design left its source and drains floating while clk was
+low. After the first strobe that followed a hold copy, hold sat 36 to 43 mV lower and stayed
+there, because the pair's drains came back to another level and coupled to the gate through
+the pair's gate-drain capacitance. The source also crept back up over tens of ns, so trk and hold
+were sampled with different source levels.
+
+Fix: the source and both drains are pulled to vdd while clk is low, so every strobe starts from
+the same charge and its kickback returns in full. hold then moved by 0.02 to 0.05 mV per strobe.
+
+Comparator too slow at the slow cold corner
+-------------------------------------------
+
+The kickback pulls trk and hold down by about 0.4 V during the strobe, because the 500 µm2 pair's
+channel charge is several times that of the 1.5 pF capacitors. With trk near 0.72 V at ss_cold
+the pair was left near its threshold and never decided. A current-limited tail (1 to 3 µm)
+kept the kickback to 70 to 300 mV but did not decide within the strobe even at tt.
+
+Fix: a strong tail (8 µm) and a vdet that rises with the comparator pair's threshold. The
+resistor under the vdet replica became a nfet_01v8_lvt diode, so trk sits at 0.80 V at ss_cold
+and 0.92 V at tt for a 0.8 V output. The strong tail leaves the pair in strong inversion while it
+integrates, and the preamplifier's gain is only a few, which is why the offset is far from its
+target (see the offset row).
 
 Class E peak under 2.7 times the supply
 ---------------------------------------

@@ -93,8 +93,9 @@ module cal_fsm (
         end
     end
 
-    // reset pulse from mid clock 0 to the edge that starts clock 1, after hold has opened
-    assign trk_rst = trk_arm & window_open;
+    // trk follows the detector from mid clock 0, after hold has opened, to mid
+    // clock 1, so it is a bare capacitor like hold when the comparator strobes
+    assign trk_rst = trk_arm;
 
     // The strobe is high for the first half of clock 2, so the comparator decides
     // once and its set-reset latch holds the result for the edge that starts

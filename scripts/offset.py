@@ -15,14 +15,12 @@ import measure  # noqa: E402
 CLOCK_PERIOD = 10e-9
 CLOCK_DELAY = 5e-9
 RAMP_TIME = 2e-6
-RAMP_SPAN = 50e-3
-COMMON_MODE = 0.28
+RAMP_SPAN = 8e-3
 CODES = 8
 RF_FREQ = 2.44e9
 RF_SOURCE_AMP = 0.632  # open-circuit amplitude for 0 dBm into 50 ohm
 SETTLE_TIME = 25e-9
-RESET_TIME = 5e-9
-TRACK_TIME = 15e-9
+TRACK_TIME = 20e-9
 
 
 class BenchError(Exception):
@@ -64,7 +62,7 @@ def run_ngspice(deck, name):
     return path.parent
 
 
-def offset_deck(header, netlist, vdd):
+def offset_deck(header, netlist, vdd, common_mode):
     stop = 2 * RAMP_TIME + 2 * CLOCK_DELAY
     t1 = CLOCK_DELAY
     t2 = t1 + RAMP_TIME
@@ -75,8 +73,8 @@ def offset_deck(header, netlist, vdd):
 .include {netlist}
 
 vdd vdd 0 {vdd}
-vtrk trks 0 pwl(0 {COMMON_MODE - half / 2} {t1} {COMMON_MODE - half / 2} {t2} {COMMON_MODE + half / 2} {t3} {COMMON_MODE - half / 2})
-vhold holds 0 pwl(0 {COMMON_MODE + half / 2} {t1} {COMMON_MODE + half / 2} {t2} {COMMON_MODE - half / 2} {t3} {COMMON_MODE + half / 2})
+vtrk trks 0 pwl(0 {common_mode - half / 2} {t1} {common_mode - half / 2} {t2} {common_mode + half / 2} {t3} {common_mode - half / 2})
+vhold holds 0 pwl(0 {common_mode + half / 2} {t1} {common_mode + half / 2} {t2} {common_mode - half / 2} {t3} {common_mode + half / 2})
 * 20 kohm, because the pair's gate charge swings each strobe and a larger
 * source resistance turns that into a standing shift across the ramp
 rtrk trks trk 20k
@@ -106,7 +104,7 @@ wrdata ramp.txt diff v(out)
 
 
 def envelope_deck(header, netlist, vdd):
-    stop = SETTLE_TIME + RESET_TIME + TRACK_TIME
+    stop = SETTLE_TIME + TRACK_TIME
     return f"""envelope at trk for each bank code
 .include {header}
 .include {netlist}
@@ -128,7 +126,8 @@ rload rf_out 0 50
 xpas rf_in drv_in drv_out sw_gate drain rf_out vcas vdrv vsw vdd 0 pa_passives
 xcore drv_in drv_out sw_gate drain vcas b0 b1 b2 vdd 0 pa_core
 xbias vdrv vsw vdet idet vdd 0 beta_bias
-vrst trk_rst 0 pulse(0 {vdd} {SETTLE_TIME} 100p 100p {RESET_TIME - 100e-12} 1)
+* trk follows the detector from the end of the settling time
+vrst trk_rst 0 pwl(0 0 {SETTLE_TIME} 0 {SETTLE_TIME + 100e-12} {vdd})
 vhen hold_en 0 0
 xdet rf_out vdet idet trk_rst hold_en trk hold vdd 0 env_detector
 * the comparator, idle in reset, loads trk and hold as in the amplifier
@@ -176,12 +175,6 @@ def main():
         if not source.exists() or source.stat().st_size == 0:
             raise BenchError(f"{source} is missing or empty")
 
-    run_ngspice(offset_deck(header, netlist, vdd), "offset_ramp")
-    data = np.loadtxt(folder / "ramp.txt")
-    if data.ndim != 2 or data.shape[1] < 4:
-        raise BenchError("ramp data is garbled")
-    offset = flip_offset(data[:, 0], data[:, 1], data[:, 3], vdd)
-
     envelope_file = folder / "envelope.txt"
     if envelope_file.exists():
         envelope_file.unlink()
@@ -192,9 +185,17 @@ def main():
     if curvature <= 0:
         raise BenchError(f"curvature {curvature * 1e3:.3f} mV at code {best} is not positive")
 
+    # the ramps sit at the envelope of the best code, where the comparator decides
+    run_ngspice(offset_deck(header, netlist, vdd, envelope[best]), "offset_ramp")
+    data = np.loadtxt(folder / "ramp.txt")
+    if data.ndim != 2 or data.shape[1] < 4:
+        raise BenchError("ramp data is garbled")
+    offset = flip_offset(data[:, 0], data[:, 1], data[:, 3], vdd)
+
     for k, value in enumerate(envelope):
         print(f"envelope_code{k}_v = {value:.6f}")
     print(f"best_code = {best}")
+    print(f"common_mode_v = {envelope[best]:.4f}")
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"curvature_mv = {curvature * 1e3:.4f}")
     print(f"offset_to_step = {abs(offset) / curvature:.4f}")
