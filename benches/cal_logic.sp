@@ -10,13 +10,13 @@ vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 30n 0 30.2n {vdd})
 rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 52n 0 52.2n {vdd} 440n {vdd} 440.2n 0)
+ven en_src 0 pwl(0 0 52n 0 52.2n {vdd} 600n {vdd} 600.2n 0)
 ren en_src en 50
 
 * comparator answer
 * The machine reads cmp at the edge that starts clock 3 of each window. High
 * from window 1 through window 3 makes code 3 the last one to win.
-vcmp cmp_src 0 pwl(0 0 120n 0 120.2n {vdd} 240n {vdd} 240.2n 0)
+vcmp cmp_src 0 pwl(0 0 280n 0 280.2n {vdd} 400n {vdd} 400.2n 0)
 rcmp cmp_src cmp 50
 
 xdut clk rst_n en cmp code0 code1 code2 trk_rst hold_en cmp_clk done vdd 0 cal_logic
@@ -30,7 +30,7 @@ cload_hold hold_en 0 50f
 cload_cmp cmp_clk 0 50f
 cload_done done 0 50f
 
-.tran 20p 480n 0 20p
+.tran 20p 640n 0 20p
 
 .control
 set num_threads=1
@@ -112,15 +112,15 @@ let gap_ns = gap*1e9
 echo "gap_min_ns = $&gap_ns"
 
 * latched code, with enable high and after it falls
-meas tran k0 find v(code0) at=430n
-meas tran k1 find v(code1) at=430n
-meas tran k2 find v(code2) at=430n
+meas tran k0 find v(code0) at=590n
+meas tran k1 find v(code1) at=590n
+meas tran k2 find v(code2) at=590n
 let code = (k0 gt half) + 2*(k1 gt half) + 4*(k2 gt half)
 echo "code = $&code"
-meas tran k0 find v(code0) at=478n
-meas tran k1 find v(code1) at=478n
-meas tran k2 find v(code2) at=478n
-meas tran level find v(done) at=478n
+meas tran k0 find v(code0) at=638n
+meas tran k1 find v(code1) at=638n
+meas tran k2 find v(code2) at=638n
+meas tran level find v(done) at=638n
 let code_after_en = (k0 gt half) + 2*(k1 gt half) + 4*(k2 gt half)
 let done_after_en = level gt half
 echo "code_after_en = $&code_after_en"

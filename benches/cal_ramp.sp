@@ -22,7 +22,7 @@ ren en_src en 50
 xdut rf_in rf_out clk rst_n en done code0 code1 code2 vdd 0 remit_pa
 
 .options method=gear interp
-.tran 4p 1570n 0 4p uic
+.tran 4p 1770n 0 4p uic
 
 .control
 set num_threads=1

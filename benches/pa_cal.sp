@@ -22,7 +22,7 @@ ren en_src en 50
 xdut rf_in rf_out clk rst_n en done code0 code1 code2 vdd 0 remit_pa
 
 .options method=gear interp
-.tran 4p 500n 0 4p
+.tran 4p 700n 0 4p
 
 .control
 set num_threads=1

@@ -18,17 +18,19 @@ xnrs1 cref idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=
 xnrs2 cref idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xccref cref vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf
 xnclamp cref cref gate vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbleed gate cref vss sky130_fd_pr__res_high_po_0p35 l=45 $ about 10 ua back to cref, so the clamp follows a falling envelope within a few ns
+xrbleed gate cref vss sky130_fd_pr__res_high_po_0p35 l=22 $ about 20 ua back to cref, so the clamp follows a falling envelope within a few ns
 
 * peak follower
-xnfol vdd gate pk vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24.6 ps=30.8 $ 1 ua/um as in the vdet replica, whose threshold it takes off
-xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, the peak settles within 15 ns of a code step
-xnpk pk idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua
+xnfol vdd gate pk vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24.6 ps=30.8 $ the vdet replica takes off its threshold
+xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf
+xnpk pk idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 ua, the peak settles within 4% by mid clock 1 at ss_cold
 xnpk2 pk idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnpk3 pk idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnpk4 pk idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ripple filter
-xrflt pk flt vss sky130_fd_pr__res_high_po_0p35 l=9 $ 10 kohm
-xcflt flt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, a 2 ns pole
+xrflt pk flt vss sky130_fd_pr__res_high_po_0p35 l=4.5 $ 5 kohm
+xcflt flt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, a 1 ns pole
 
 * buffer
 xnbuf vdd flt env vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=8 ad=5.8 as=6.5 pd=49.2 ps=55.6 $ with the switch, settles trk within the 10 ns track

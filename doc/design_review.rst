@@ -126,7 +126,8 @@ Findings on the first cut and on the class E revision
 
 W1 to W6 came from reading the first cut's netlists and pa_cal waveforms. D1 to D5 were raised
 against the revised plan by hand calculation. The entries below are those taken with the raised
-cascode gate and with the crossings. Figures are from ``signoff sim`` runs of pa_cal and core_static on the schematic.
+cascode gate, with the crossings and with the calibration signal. Figures are from ``signoff sim`` runs of
+pa_cal, core_static, offset and decision on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +153,15 @@ cascode gate and with the crossings. Figures are from ``signoff sim`` runs of pa
      - Bank resized and the optimum placed inside it. The best static PAE is at code 2 to 4 at
        every corner and band edge.
      - best_code_margin row at every corner
+   * - W3
+     - The envelope at trk peaked at code 5 while the output peaked at code 7, with 0.1 to 0.3 mV
+       of curvature near the envelope's peak against a 3.1 mV offset sigma.
+     - serious
+     - A peak-to-peak detector (trough clamp, one tap pole) ranks the codes by the fundamental,
+       and trk is sampled by a switch equal to the hold switch, so the comparator's kickback is
+       common mode. The curvature at trk is 0.80 to 0.86 mV at tt. The comparator's offset is
+       still several mV (see the offset row), so the row stays listed.
+     - offset row (listed); cal_code and pae_gap at every corner; decision_in_strobe
    * - W4
      - vcas carried 0.3 V of carrier ripple.
      - minor
@@ -189,6 +199,21 @@ cascode gate and with the crossings. Figures are from ``signoff sim`` runs of pa
      - Gate floor -0.01 to -0.2 V and a clamp whose replica tracks the cascode threshold. The
        worst nfet_01v8 stress is 1.83 V, at ff_cold.
      - stress_lv at every corner; core_static
+   * - D3
+     - A 10% step gives about 1.2 mV of curvature at trk with a half tap, and a 0.7 mV sigma
+       passes all 30 samples with a probability of about 5%.
+     - serious
+     - The tap gives the follower gate about 1 V peak to peak at tt and 1.2 V at worst, and trk
+       sits at 0.8 to 1.0 V. The curvature near the best code is 0.80 to 0.86 mV at tt.
+     - offset row (listed), which prints curvature_mv
+   * - D4
+     - A PMOS pair at a 0.45 V common mode is under threshold at ss_cold, and a pfet_01v8_lvt pair
+       needs about 790 µm² a device for 0.7 mV.
+     - serious
+     - A nfet_01v8_lvt preamplifier pair of 500 µm² a device ahead of the latch, and a vdet built
+       on a lvt diode so that trk follows the pair's threshold. The comparator decides within
+       the strobe at every corner for 1 mV at an 8 dBm output, in 4.76 ns at ss_cold.
+     - decision_in_strobe at every corner; offset row at tt (listed)
    * - D5
      - Class E needs about 50 mA at ss_hot, more than a 550 µm cascode gives with a 2.4 V gate.
      - serious

@@ -302,3 +302,39 @@ runs at tt with the peak taken at the capacitance of the largest output:
    The driver cannot make that lobe within the 1.95 V gate limit, and its conduction exceeds 180°.
 
 The row stays listed with its best figure.
+
+Calibration during the cascode gate's start-up
+----------------------------------------------
+
+With the sampled track and hold, pa_cal still latched a code whose envelope was 1.0 to 2.5 mV
+under the largest one seen at tt, ss_cold, ss_hot and the fast-hot crossing (signoff run,
+schematic). rf_out's amplitude grew by 1 to 10 mV within each of the first four windows at
+ss_hot, because vcas charges from the drive through the native rectifier and rose from 1.60 V at
+enable to 2.14 V at 200 ns. hold is copied 20 ns after trk is sampled, so a growing output
+favours the code already held.
+
+Fix: cal_fsm holds code 0 for 16 clocks after the synchronised enable and only then steps the
+codes. Enable to done becomes about 503 ns, within the 600 ns that the specification allows.
+
+Comparator offset against the envelope curvature
+------------------------------------------------
+
+The offset row asks that the untrimmed offset stay under the envelope's curvature near the best
+code in every one of 30 fixed-seed samples. The curvature at trk is 0.5 to 0.9 mV with the
+peak-to-peak detector (offset bench, tt), so the worst of 30 samples needs a sigma of about
+0.25 mV, under the 0.35 mV that the 500 µm² nfet_01v8_lvt pair alone gives by the kit's mismatch
+data (5.46 mV µm a device). Attempts, each over the offset bench's 30 samples at tt:
+
+1. The first cut's StrongARM with a 60 µm pfet_01v8 pair at a 0.28 V common mode: sigma 3.1 mV,
+   worst sample 58 times the curvature.
+2. A double-tail comparator with the 500 µm² lvt pair and a weak, floating tail, with trk driven
+   by the detector's buffer: 0.39 mV sigma on its own, but its kickback landed on hold alone and
+   calibration latched code 7 (see above). Not taken.
+3. The same pair with a strong tail and its source and drains reset to vdd, trk sampled like hold:
+   decides within the strobe at every corner, but the offsets spread over several mV and half
+   the samples lie outside the bench's ±4 mV ramp. A weaker tail (2 to 3 µm) cut the spread to
+   0.1 to 2.1 mV in four samples and did not decide within the strobe at ss_cold.
+
+The strong tail leaves the pair in strong inversion while it integrates, so the preamplifier's
+gain is low and the latch's and cascodes' mismatch is not divided down. The row stays listed
+with the figure of attempt 3.

@@ -12,7 +12,8 @@ CELLS = ["pa_core", "pa_passives", "env_detector", "strongarm", "beta_bias"]
 
 SIGNALS = ["v(rf_in)", "v(rf_out)", "v(en)", "v(done)", "v(code0)", "v(code1)", "v(code2)",
            "v(vdd)", "i(vin)", "i(vdd)", "v(xdut.sw_gate)", "v(xdut.vsw)", "v(xdut.trk)",
-           "v(xdut.cmp_clk)", "v(xdut.vdrv)", "v(xdut.vdet)", "v(xdut.vcas)", "v(xdut.drain)"]
+           "v(xdut.cmp_clk)", "v(xdut.hold)", "v(xdut.vdrv)", "v(xdut.vdet)", "v(xdut.vcas)",
+           "v(xdut.drain)"]
 BIAS_NETS = ["v(xdut.vsw)", "v(xdut.vdrv)", "v(xdut.vdet)"]
 SUPPLIES = [("v(vdd)", "i(vdd)")]
 

@@ -16,8 +16,15 @@ module cal_fsm (
     // sits near its nominal tuning while reset or before the first enable
     localparam logic [2:0] RESET_CODE = 3'd3;
 
+    // The cascode gate charges from the drive through its rectifier, and the output
+    // still grows for about 150 ns after the drive starts. The codes are compared only
+    // after this wait, because a growing output favours the later sample.
+    localparam logic [3:0] WAIT_LAST = 4'd15;
+
     logic       en_meta, en_sync, en_last;
     logic       running;
+    logic       waiting;
+    logic [3:0] wait_count;
     logic [4:0] step;
     logic [2:0] best;
     logic       window_open;
@@ -35,6 +42,8 @@ module cal_fsm (
             en_sync     <= 1'b0;
             en_last     <= 1'b0;
             running     <= 1'b0;
+            waiting     <= 1'b0;
+            wait_count  <= 4'd0;
             done        <= 1'b0;
             step        <= 5'd0;
             best        <= RESET_CODE;
@@ -52,13 +61,22 @@ module cal_fsm (
 
             if (!en_sync) begin
                 running <= 1'b0;
+                waiting <= 1'b0;
                 done    <= 1'b0;
             end else if (!en_last) begin
-                running     <= 1'b1;
-                done        <= 1'b0;
-                step        <= 5'd0;
-                code        <= 3'd0;
-                window_open <= 1'b1;
+                waiting    <= 1'b1;
+                running    <= 1'b0;
+                wait_count <= 4'd0;
+                done       <= 1'b0;
+                code       <= 3'd0;
+            end else if (waiting) begin
+                wait_count <= wait_count + 4'd1;
+                if (wait_count == WAIT_LAST) begin
+                    waiting     <= 1'b0;
+                    running     <= 1'b1;
+                    step        <= 5'd0;
+                    window_open <= 1'b1;
+                end
             end else if (running) begin
                 step <= step + 5'd1;
 

@@ -24,9 +24,11 @@ PLAN = {
     "quiet": (ALL, [], []),
     "pa_cal": (["ff_hot_1v4", "ss_cold_1v6"], ["--at", "freq=2.40e9,2.48e9"],
                ["code", "best_code", "gate_peak_v", "gate_floor_v", "pdc_mw"]),
-    "offset": (ALL, ["--samples", "30"], []),
+    "offset": (ALL, ["--samples", "30"], ["curvature_mv", "common_mode_v"]),
+    "drive_cut": (ALL, [], []),
+    "decision": (ALL, [], ["trk_over_hold_up_mv", "trk_over_hold_down_mv"]),
 }
-DEFAULT = ["core_static", "bank", "bias_start", "quiet", "pa_cal"]
+DEFAULT = ["core_static", "bank", "bias_start", "quiet", "pa_cal", "drive_cut", "decision"]
 NUMBER = r"[-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|nan|inf)"
 
 

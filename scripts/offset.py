@@ -14,8 +14,8 @@ import measure  # noqa: E402
 
 CLOCK_PERIOD = 10e-9
 CLOCK_DELAY = 5e-9
-RAMP_TIME = 2e-6
-RAMP_SPAN = 8e-3
+RAMP_TIME = 3e-6
+RAMP_SPAN = 24e-3
 CODES = 8
 RF_FREQ = 2.44e9
 RF_SOURCE_AMP = 0.632  # open-circuit amplitude for 0 dBm into 50 ohm

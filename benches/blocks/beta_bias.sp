@@ -15,8 +15,6 @@ xdut vdrv vsw vdet idet vdd 0 beta_bias
 cvsw vsw 0 10p
 rvdrv vdrv gdrv 10k
 cgdrv gdrv 0 1p
-vtrk trk 0 0.28
-videt trk idet 0
 
 * threshold references, 1 ua per um of width at vds 0.1 v
 vgsw gsw 0 0
@@ -33,7 +31,7 @@ meas tran vref find v(xdut.nr) at=6u
 meas tran vsw find v(vsw) at=6u
 meas tran vdrv find v(vdrv) at=6u
 meas tran vdet find v(vdet) at=6u
-meas tran idet find i(videt) at=6u
+meas tran idet find v(idet) at=6u
 meas tran isupply find i(vdd) at=6u
 dc vgsw 0 1.2 0.001
 meas dc vt_sw find v(gsw) when i(vdsw)=-5e-6

@@ -28,9 +28,9 @@ rf_in ─ Csh/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
 |---|---|---|
 | pa_core | circuits/pa_core.sp | driver, switch, cascode, cascode gate rectifier, clamp and bleed, 3-bit bank of seven units |
 | pa_passives | circuits/pa_passives.sp | input match, driver tank, gate return, load network, decoupling |
-| env_detector | circuits/env_detector.sp | filtered tap, source-follower peak detector, track and hold |
-| strongarm | circuits/strongarm.sp | StrongARM latch with a pmos input pair and a set-reset latch |
-| beta_bias | circuits/beta_bias.sp | beta-multiplier reference with start-up, replicas for vsw and vdrv |
+| env_detector | circuits/env_detector.sp | filtered tap, trough clamp and source-follower peak detector (peak to peak), buffer, sampled track and hold |
+| strongarm | circuits/strongarm.sp | double-tail comparator, 500 µm² nfet_01v8_lvt preamplifier pair ahead of the latch, set-reset latch |
+| beta_bias | circuits/beta_bias.sp | beta-multiplier reference with start-up, replicas for vsw, vdrv and vdet, detector sink bias |
 | remit_pa | circuits/remit_pa.sp | top level with the logic interface (circuits/cal_logic.sp) |
 | cal_fsm | rtl/cal_fsm.sv | calibration state machine, run in ngspice through d_cosim and Icarus |
 
@@ -117,7 +117,7 @@ a clean clone, which ends in `make test`) took 16.5 minutes of wall time and 78 
 |---|---|
 | circuits/ | one subcircuit a file |
 | rtl/ | cal_fsm |
-| benches/ | ngspice decks, the Icarus reset test, block testbenches in benches/blocks |
+| benches/ | ngspice decks, the Icarus reset test, the bias block testbench in benches/blocks |
 | measure/ | the measurement package (raw files, PAE, windows, stress, netlist flattening) |
 | scripts/ | post-processing, the design script, command benches, plots |
 | signoff/ | the configuration, the copy of the locked limits and the pending list; signoff/crossings/ is never run by CI |
