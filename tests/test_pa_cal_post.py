@@ -80,7 +80,7 @@ def waveforms(names, latched=None):
         "v(xdut.sw_gate)": gate, "v(xdut.vsw)": vsw,
         "v(xdut.drain)": 1.5 + 3.0 * np.sin(phase), "v(xdut.vcas)": np.full_like(time, VDD),
         "v(xdut.xcore.mid)": 0.5 + 0.4 * np.sin(phase),
-        "v(xdut.trk)": trk, "v(xdut.cmp_clk)": strobe,
+        "v(xdut.trk)": trk, "v(xdut.hold)": trk, "v(xdut.cmp_clk)": strobe,
         "v(xdut.vdrv)": np.full_like(time, 0.83), "v(xdut.vdet)": 0.8 + 0.01 * time / time[-1],
     }
     for i in range(3):
