@@ -3,9 +3,14 @@
 .subckt env_detector rf_out vdet idet trk_rst hold_en trk hold vdd vss
 
 * tap
+* Two rc poles near the carrier hold the second harmonic of rf_out to a few percent at
+* the gate. Peak to peak cancels it only to first order, and with one pole its square
+* still moved the envelope by 1% from code to code.
 xctop rf_out tap sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pf, the load the output network was designed with
-xrlp tap gate vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ 650 ohm, one pole near the carrier against the third harmonic
-xclp gate vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 $ 110 ff, sets the tap near one half
+xrlp1 tap tap2 vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ 650 ohm, first pole
+xclp1 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf
+xrlp tap2 gate vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ 650 ohm, second pole
+xclp gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, with the follower and the clamp
 
 * trough clamp
 * The gate's trough is clamped to a buffered copy of vdet, so the follower reads the
@@ -21,7 +26,7 @@ xnclamp cref cref gate vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as
 xrbleed gate cref vss sky130_fd_pr__res_high_po_0p35 l=22 $ about 20 ua back to cref, so the clamp follows a falling envelope within a few ns
 
 * peak follower
-xnfol vdd gate pk vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24.6 ps=30.8 $ the vdet replica takes off its threshold
+xnfol vdd gate pk vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24.6 ps=30.8 $ lvt, so trk clears the preamplifier pair's threshold at ss_cold
 xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf
 xnpk pk idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 ua, the peak settles within 4% by mid clock 1 at ss_cold
 xnpk2 pk idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -12,8 +12,8 @@ xnck clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 * node here once left a 40 mv step on hold after the first strobe.
 xntail src clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ decides within 2 ns of the strobe at ss_cold
 xpsrc src clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xninp cp inp src vss sky130_fd_pr__nfet_01v8_lvt w=500 l=1 nf=20 ad=36.25 as=37.7 pd=529 ps=551 $ 500 um2 a side for a 0.4 mv offset sigma
-xninn cn inn src vss sky130_fd_pr__nfet_01v8_lvt w=500 l=1 nf=20 ad=36.25 as=37.7 pd=529 ps=551
+xninp cp inp src vss sky130_fd_pr__nfet_01v8_lvt w=250 l=1 nf=10 ad=18.1 as=19.6 pd=264 ps=286 $ 250 um2 a side, 0.49 mv offset sigma by the kit data
+xninn cn inn src vss sky130_fd_pr__nfet_01v8_lvt w=250 l=1 nf=10 ad=18.1 as=19.6 pd=264 ps=286
 xprcp cp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprcn cn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xncp dip vdd cp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the integrating nodes off the pair's drains

@@ -50,9 +50,10 @@ Findings on the plan
    * - R5
      - A single nfet hold switch cannot pass trk at 0.8 V at ss_cold.
      - serious
-     - trk and hold sit near 0.28 V at tt and the comparator has a pmos input pair. At ss_cold
-       the calibrated code (7 and 6) is within 0.08 points of the best window's PAE.
-     - pa_cal at ss_cold (``make ss_cold``), calibrated code against the best window
+     - The track and hold switches are nfet_03v3_nvt natives, which pass trk at 0.75 to 1.2 V from
+       a 1.4 V gate. trk first sat near 0.28 V with a pmos comparator pair, and now sits near
+       0.8 V at ss_cold for the nmos preamplifier.
+     - pa_cal at ss_cold (``make ss_cold``); decision_in_strobe at ss_cold
    * - R6
      - Setting Z1 to zero before differentiating drops -2·L0/R² from the reactance slope.
      - serious
@@ -61,7 +62,8 @@ Findings on the plan
    * - R7
      - Kickback on a hold of another size than trk, and strobing every clock, drift hold.
      - minor
-     - Equal capacitors with a dummy filter on hold, one strobe a window.
+     - Equal capacitors, each sampled from the detector's buffer by equal switches with equal
+       dummies, one strobe a window, and the comparator's nodes reset to vdd between strobes.
      - offset row; pa_cal (cal_code)
    * - R8
      - The offset row cost 61 to 163 CPU-min.

@@ -303,6 +303,17 @@ runs at tt with the peak taken at the capacitance of the largest output:
 
 The row stays listed with its best figure.
 
+Comparator outputs over the supply
+----------------------------------
+
+The largest nfet_01v8 stress rose from 1.83 to 1.89 V at ff_cold once the double-tail comparator
+was in (pa_cal, schematic), at the gate of an output inverter. When clk fell, the latch's pmos tail
+opened first and the release devices' gates rose with the integrating nodes, lifting the high
+output to 1.81 V on a 1.6 V supply.
+
+Fix: a small nfet on each output, gated by clkb, resets it at once. The output then peaks at
+1.65 V in a scratch deck at ff_cold.
+
 Calibration during the cascode gate's start-up
 ----------------------------------------------
 
