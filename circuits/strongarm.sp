@@ -9,22 +9,21 @@ xnck clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 * preamplifier
 * In reset the pair's source and drains are pulled to vdd, so every strobe starts
 * from the same charge and its kickback on trk and hold returns in full. A floating
-* node here once left a 40 mv step on hold after the first strobe.
+* node here once left a 40 mv step on hold after the first strobe. The pair drives the
+* integrating nodes directly, because a cascode reset above its own threshold added
+* its mismatch to the offset.
 xntail src clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ decides within 2 ns of the strobe at ss_cold
 xpsrc src clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xninp cp inp src vss sky130_fd_pr__nfet_01v8_lvt w=250 l=1 nf=10 ad=18.1 as=19.6 pd=264 ps=286 $ 250 um2 a side, 0.49 mv offset sigma by the kit data
-xninn cn inn src vss sky130_fd_pr__nfet_01v8_lvt w=250 l=1 nf=10 ad=18.1 as=19.6 pd=264 ps=286
-xprcp cp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprcn cn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncp dip vdd cp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the integrating nodes off the pair's drains
-xncn din vdd cn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xninp dip inp src vss sky130_fd_pr__nfet_01v8_lvt w=250 l=1 nf=10 ad=18.1 as=19.6 pd=264 ps=286 $ 250 um2 a side, 0.49 mv offset sigma by the kit data
+xninn din inn src vss sky130_fd_pr__nfet_01v8_lvt w=250 l=1 nf=10 ad=18.1 as=19.6 pd=264 ps=286
 xppp dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppn din clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch
 * Each integrating node holds its own latch output low until it falls, so the side
-* whose input is higher rises first. The release devices are large, because their
-* mismatch is divided only by the preamplifier's gain of about 20.
+* whose input is higher rises first. The release devices are strong against the
+* latch's pmos, so the outputs are let go only after the integrating nodes have fallen
+* most of the way, which sets the preamplifier's gain.
 xptl tl clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xplp outp outn tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpln outn outp tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,8 +31,8 @@ xnlp outp outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xnln outn outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnrop outp clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the outputs at once, or the release devices' rising gates lift them 0.2 v over vdd
 xnron outn clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnrp outp dip vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-xnrn outn din vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+xnrp outp dip vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+xnrn outn din vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 
 * output inverters, equal loads on both sides
 xpip setb outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,7 +54,5 @@ xnm2 nb out vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 cwdip dip vss 3f
 cwdin din vss 3f
 cwsrc src vss 10f
-cwcp cp vss 5f
-cwcn cn vss 5f
 
 .ends strongarm

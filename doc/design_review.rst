@@ -212,9 +212,10 @@ pa_cal, core_static, offset and decision on the schematic.
      - A PMOS pair at a 0.45 V common mode is under threshold at ss_cold, and a pfet_01v8_lvt pair
        needs about 790 µm² a device for 0.7 mV.
      - serious
-     - A nfet_01v8_lvt preamplifier pair of 500 µm² a device ahead of the latch, and a vdet built
-       on a lvt diode so that trk follows the pair's threshold. The comparator decides within
-       the strobe at every corner for 1 mV at an 8 dBm output, in 4.76 ns at ss_cold.
+     - A nfet_01v8_lvt preamplifier pair ahead of the latch, with trk near 0.7 to 1.0 V. The pair
+       was drawn at 500 µm² a device and cut to 250 µm² (0.49 mV by the kit's data), because its
+       kickback left the pair near threshold at ss_cold. vdet stands on a lvt diode and the peak
+       follower is lvt, so trk follows the pair's threshold. DECISION
      - decision_in_strobe at every corner; offset row at tt (listed)
    * - D5
      - Class E needs about 50 mA at ss_hot, more than a 550 µm cascode gives with a 2.4 V gate.

@@ -237,10 +237,12 @@ tap leaves enough of the harmonic to set it. The tap is 0.31 of rf_out, not the 
 for, and a passive tap near 0.6 must keep its poles too close to the carrier to filter more.
 
 Fix: a native trough clamp holds the follower gate's trough at a buffered copy of vdet, so the
-follower reads peak to peak and the harmonic falls to second order. The tap's second pole was
-dropped, which raised the gate's swing to about 1 V at tt, and the envelope curvature at trk near
-the best code went from 0.1 to 0.2 mV to 0.80 to 0.86 mV (offset bench, tt, 30 samples, first
-build of this detector). A native buffer drives trk.
+follower reads peak to peak and the harmonic cancels to first order. A tap with one pole, tried
+first for a larger swing, left the square of the harmonic to move the envelope by about 1% from
+code to code, and the envelope peaked at code 2 while PAE peaked at code 4. The two poles were
+kept. In static runs at 2.44 GHz (the offset bench's envelope deck) the envelope now peaks at
+code 3 at tt, code 4 at ss_cold and ss_hot and code 2 at ff_cold, and PAE at code 4. A native
+buffer drives trk.
 
 Preamplifier kickback on hold alone
 -----------------------------------
@@ -278,30 +280,12 @@ channel charge is several times that of the 1.5 pF capacitors. With trk near 0.7
 the pair was left near its threshold and never decided. A current-limited tail (1 to 3 µm)
 kept the kickback to 70 to 300 mV but did not decide within the strobe even at tt.
 
-Fix: a strong tail (8 µm) and a vdet that rises with the comparator pair's threshold. The
-resistor under the vdet replica became a nfet_01v8_lvt diode, so trk sits at 0.80 V at ss_cold
-and 0.92 V at tt for a 0.8 V output. The strong tail leaves the pair in strong inversion while it
-integrates, and the preamplifier's gain is only a few, which is why the offset is far from its
-target (see the offset row).
-
-Class E peak under 2.7 times the supply
----------------------------------------
-
-The drain's peak at the calibrated code is 2.23 to 2.26 times vdd at tt (pa_cal, with the cascoded
-driver; 2.10 to 2.14 before it), under the
-project's own row of 2.7. When the drain falls back to mid's level (about 1.5 V) the cascode
-conducts again and the drain carries mid's capacitance as well, so the hump ends on a shoulder
-and the shunt capacitance at the optimum is about twice the ideal switch's. Attempts, in static
-runs at tt with the peak taken at the capacitance of the largest output:
-
-1. Excess reactance of 0.3, 0.6 and 0.9 times the drain resistance: 2.2, 2.4 and 2.5, for 0.4 and
-   0.9 dB less output.
-2. Feed coils of 0.5, 0.6, 0.75, 1.0 and 1.5 times the drain resistance: 2.0 to 2.3, no gain.
-3. Cascode gate at 2.0 to 3.2 V: 2.0 to 2.2, no gain.
-4. A bench-driven half-wave gate with a lobe of 0.7 of the period and a 1.85 V peak: 2.6 to 2.8.
-   The driver cannot make that lobe within the 1.95 V gate limit, and its conduction exceeds 180°.
-
-The row stays listed with its best figure.
+Fix: a strong tail (8 µm), a vdet that rises with the lvt threshold (the replica stands on a
+nfet_01v8_lvt diode), a nfet_01v8_lvt peak follower, and the pair cut from 500 to 250 µm² a side,
+which halves the kickback. For a 1 mV step at an 8 dBm output the comparator then decides in
+4.3 ns at ss_cold and 1.6 ns at tt (decision bench). The strong tail leaves the pair in strong
+inversion while it integrates, so the preamplifier's gain is only a few, which is why the offset
+is far from its target (see the offset row).
 
 Comparator outputs over the supply
 ----------------------------------
@@ -334,18 +318,22 @@ The offset row asks that the untrimmed offset stay under the envelope's curvatur
 code in every one of 30 fixed-seed samples. The curvature at trk is 0.5 to 0.9 mV with the
 peak-to-peak detector (offset bench, tt), so the worst of 30 samples needs a sigma of about
 0.25 mV, under the 0.35 mV that the 500 µm² nfet_01v8_lvt pair alone gives by the kit's mismatch
-data (5.46 mV µm a device). Attempts, each over the offset bench's 30 samples at tt:
+data (5.46 mV µm a device). Attempts, each over the offset bench's 30 samples at tt unless
+stated:
 
 1. The first cut's StrongARM with a 60 µm pfet_01v8 pair at a 0.28 V common mode: sigma 3.1 mV,
    worst sample 58 times the curvature.
 2. A double-tail comparator with the 500 µm² lvt pair and a weak, floating tail, with trk driven
    by the detector's buffer: 0.39 mV sigma on its own, but its kickback landed on hold alone and
    calibration latched code 7 (see above). Not taken.
-3. The same pair with a strong tail and its source and drains reset to vdd, trk sampled like hold:
-   decides within the strobe at every corner, but the offsets spread over several mV and half
-   the samples lie outside the bench's ±4 mV ramp. A weaker tail (2 to 3 µm) cut the spread to
-   0.1 to 2.1 mV in four samples and did not decide within the strobe at ss_cold.
+3. The 500 µm² pair with a strong tail and its source and drains reset to vdd, trk sampled like
+   hold: half of the 30 samples lay outside the bench's ±4 mV ramp and the rest spread from
+   -6.0 to +1.4 mV. A weaker tail (2 to 3 µm) cut the spread to 0.1 to 2.1 mV in four samples
+   and did not decide within the strobe at ss_cold.
+4. The product: the pair cut to 250 µm² (0.49 mV by the kit's data) so that it decides at
+   ss_cold, with the strong tail. OFFSET4.
 
 The strong tail leaves the pair in strong inversion while it integrates, so the preamplifier's
-gain is low and the latch's and cascodes' mismatch is not divided down. The row stays listed
-with the figure of attempt 3.
+gain is low and the latch's and cascodes' mismatch is not divided down. A weak tail gives the
+gain but not the speed at ss_cold, where the kickback leaves the pair near its threshold. The
+row stays listed with the figure of attempt 4.
