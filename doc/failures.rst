@@ -330,10 +330,15 @@ stated:
    hold: half of the 30 samples lay outside the bench's ±4 mV ramp and the rest spread from
    -6.0 to +1.4 mV. A weaker tail (2 to 3 µm) cut the spread to 0.1 to 2.1 mV in four samples
    and did not decide within the strobe at ss_cold.
-4. The product: the pair cut to 250 µm² (0.49 mV by the kit's data) so that it decides at
-   ss_cold, with the strong tail. OFFSET4.
+4. The pair cut to 250 µm² (0.49 mV by the kit's data) so that it decides at ss_cold, with the
+   strong tail and cascodes on the pair: the offsets spread over ±15 mV, and some samples
+   flipped several times on one ramp.
+5. The product: no cascodes, so the pair drives the integrating nodes, and release devices of
+   L 0.5 instead of 1 µm, which let the outputs go only after the integrating nodes have
+   fallen further. In four samples the offset fell from 2.0 to 8.8 mV without the stronger
+   release devices to 0.9 to 3.3 mV with them. OFFSET5.
 
 The strong tail leaves the pair in strong inversion while it integrates, so the preamplifier's
 gain is low and the latch's and cascodes' mismatch is not divided down. A weak tail gives the
 gain but not the speed at ss_cold, where the kickback leaves the pair near its threshold. The
-row stays listed with the figure of attempt 4.
+row stays listed with the figure of attempt 5.
