@@ -161,8 +161,9 @@ pa_cal, core_static, offset and decision on the schematic.
      - serious
      - A peak-to-peak detector (trough clamp, one tap pole) ranks the codes by the fundamental,
        and trk is sampled by a switch equal to the hold switch, so the comparator's kickback is
-       common mode. The curvature at trk is 0.80 to 0.86 mV at tt. The comparator's offset is
-       still several mV (see the offset row), so the row stays listed.
+       common mode. The envelope peaks within one or two codes of PAE at every corner, and the
+       latched code's envelope is within 0.22 mV of the largest seen. The comparator's offset
+       sigma is 2.8 mV against 0.36 to 0.39 mV of curvature, so the offset row stays listed.
      - offset row (listed); cal_code and pae_gap at every corner; decision_in_strobe
    * - W4
      - vcas carried 0.3 V of carrier ripple.
@@ -205,8 +206,9 @@ pa_cal, core_static, offset and decision on the schematic.
      - A 10% step gives about 1.2 mV of curvature at trk with a half tap, and a 0.7 mV sigma
        passes all 30 samples with a probability of about 5%.
      - serious
-     - The tap gives the follower gate about 1 V peak to peak at tt and 1.2 V at worst, and trk
-       sits at 0.8 to 1.0 V. The curvature near the best code is 0.80 to 0.86 mV at tt.
+     - A peak-to-peak reading doubles the signal for a given tap, and trk sits at 0.7 to 1.0 V.
+       The two-pole tap needed against the second harmonic leaves 0.36 to 0.39 mV of curvature
+       near the best code at tt, under the 0.9 mV budget.
      - offset row (listed), which prints curvature_mv
    * - D4
      - A PMOS pair at a 0.45 V common mode is under threshold at ss_cold, and a pfet_01v8_lvt pair
@@ -215,7 +217,8 @@ pa_cal, core_static, offset and decision on the schematic.
      - A nfet_01v8_lvt preamplifier pair ahead of the latch, with trk near 0.7 to 1.0 V. The pair
        was drawn at 500 µm² a device and cut to 250 µm² (0.49 mV by the kit's data), because its
        kickback left the pair near threshold at ss_cold. vdet stands on a lvt diode and the peak
-       follower is lvt, so trk follows the pair's threshold. DECISION
+       follower is lvt, so trk follows the pair's threshold. For a 1 mV step at an 8 dBm output
+       it decides in 3.6 ns at ss_cold and 1.6 ns at tt, within the 4.8 ns strobe.
      - decision_in_strobe at every corner; offset row at tt (listed)
    * - D5
      - Class E needs about 50 mA at ss_hot, more than a 550 µm cascode gives with a 2.4 V gate.

@@ -283,7 +283,7 @@ kept the kickback to 70 to 300 mV but did not decide within the strobe even at t
 Fix: a strong tail (8 µm), a vdet that rises with the lvt threshold (the replica stands on a
 nfet_01v8_lvt diode), a nfet_01v8_lvt peak follower, and the pair cut from 500 to 250 µm² a side,
 which halves the kickback. For a 1 mV step at an 8 dBm output the comparator then decides in
-4.3 ns at ss_cold and 1.6 ns at tt (decision bench). The strong tail leaves the pair in strong
+3.6 ns at ss_cold and 1.6 ns at tt (decision bench, signoff run). The strong tail leaves the pair in strong
 inversion while it integrates, so the preamplifier's gain is only a few, which is why the offset
 is far from its target (see the offset row).
 
@@ -297,6 +297,18 @@ output to 1.81 V on a 1.6 V supply.
 
 Fix: a small nfet on each output, gated by clkb, resets it at once. The output then peaks at
 1.65 V in a scratch deck at ff_cold.
+
+Integrating nodes over the supply
+---------------------------------
+
+Without cascodes on the preamplifier pair, pa_cal at the slow-cold 1.6 V crossing put 2.17 V
+between gate and source of the latch's release devices (make crossings). At the strobe's rising
+edge the tail pulls the pair's source down, the channel forms, and part of its charge is drawn
+from the integrating nodes after the precharge has let go, which lifted them to 2.1 V.
+
+Fix: the precharge pmos (8 µm) is driven by a slow two-inverter copy of clk and lets go a few
+hundred ps after the tail, so the channel charge comes from vdd. The integrating nodes then peak
+at 1.80 to 1.84 V at ss and ff with a 1.6 V supply in a scratch deck of the comparator alone.
 
 Calibration during the cascode gate's start-up
 ----------------------------------------------
@@ -315,10 +327,11 @@ Comparator offset against the envelope curvature
 ------------------------------------------------
 
 The offset row asks that the untrimmed offset stay under the envelope's curvature near the best
-code in every one of 30 fixed-seed samples. The curvature at trk is 0.5 to 0.9 mV with the
-peak-to-peak detector (offset bench, tt), so the worst of 30 samples needs a sigma of about
-0.25 mV, under the 0.35 mV that the 500 µm² nfet_01v8_lvt pair alone gives by the kit's mismatch
-data (5.46 mV µm a device). Attempts, each over the offset bench's 30 samples at tt unless
+code in every one of 30 fixed-seed samples. The curvature at trk is 0.36 to 0.39 mV with the
+two-pole peak-to-peak detector (offset bench, tt), so the worst of 30 samples needs a sigma of
+about 0.15 mV. A 500 µm² nfet_01v8_lvt pair alone gives 0.35 mV by the kit's mismatch data
+(5.46 mV µm a device), and a pair that met the row would need about 3000 µm² a device, whose
+kickback trk and hold could not carry. Attempts, each over the offset bench's 30 samples at tt unless
 stated:
 
 1. The first cut's StrongARM with a 60 µm pfet_01v8 pair at a 0.28 V common mode: sigma 3.1 mV,
@@ -336,7 +349,8 @@ stated:
 5. The product: no cascodes, so the pair drives the integrating nodes, and release devices of
    L 0.5 instead of 1 µm, which let the outputs go only after the integrating nodes have
    fallen further. In four samples the offset fell from 2.0 to 8.8 mV without the stronger
-   release devices to 0.9 to 3.3 mV with them. OFFSET5.
+   release devices to 0.9 to 3.3 mV with them. Over the 30 samples the offset is -6.7 to +5.6 mV
+   (sigma 2.8 mV), and the worst sample is 18 times the curvature (signoff run, offset).
 
 The strong tail leaves the pair in strong inversion while it integrates, so the preamplifier's
 gain is low and the latch's and cascodes' mismatch is not divided down. A weak tail gives the

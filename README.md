@@ -11,9 +11,11 @@ that a switch replica holds under the switch threshold, so the switch conducts f
 period. A native nfet_05v0_nvt rectifier on the driver's drain raises the cascode gate (vcas) about
 1 V above the supply, under a clamp that tracks the cascode's threshold, so a cascode small enough for
 class E carries the peak current. The drain feeds a class E load network to 50 ohm, and a 3-bit MIM
-bank at the drain trims its shunt capacitance. At enable, a state machine steps the bank through its
-eight codes, an envelope detector and a StrongARM comparator keep the code with the largest output
-envelope, and that code is latched.
+bank at the drain trims its shunt capacitance. At enable, a state machine waits 16 clocks for the
+cascode gate to charge from the drive, then steps the bank through its eight codes. A peak-to-peak
+envelope detector samples each code's envelope on trk and copies the best so far to hold, a
+double-tail comparator with an nmos preamplifier compares them once a code, and the code with the
+largest envelope is latched.
 
 ```
 rf_in ─ Csh/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
@@ -29,7 +31,7 @@ rf_in ─ Csh/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
 | pa_core | circuits/pa_core.sp | driver, switch, cascode, cascode gate rectifier, clamp and bleed, 3-bit bank of seven units |
 | pa_passives | circuits/pa_passives.sp | input match, driver tank, gate return, load network, decoupling |
 | env_detector | circuits/env_detector.sp | filtered tap, trough clamp and source-follower peak detector (peak to peak), buffer, sampled track and hold |
-| strongarm | circuits/strongarm.sp | double-tail comparator, 500 µm² nfet_01v8_lvt preamplifier pair ahead of the latch, set-reset latch |
+| strongarm | circuits/strongarm.sp | double-tail comparator, 250 µm² nfet_01v8_lvt preamplifier pair ahead of the latch, set-reset latch |
 | beta_bias | circuits/beta_bias.sp | beta-multiplier reference with start-up, replicas for vsw, vdrv and vdet, detector sink bias |
 | remit_pa | circuits/remit_pa.sp | top level with the logic interface (circuits/cal_logic.sp) |
 | cal_fsm | rtl/cal_fsm.sv | calibration state machine, run in ngspice through d_cosim and Icarus |
@@ -49,38 +51,42 @@ ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz. No figure comes from an extra
 
 | figure | tt | worst corner | limit | run |
 |---|---|---|---|---|
-| output power after calibration | 9.77 to 9.78 dBm | 8.56 dBm (ss_hot) | 8 dBm min | pa_cal |
-| PAE after calibration | 24.7% | 21.9% (ss_hot) | 20% min | pa_cal |
-| calibrated PAE under the best static code | 0.26 to 0.47 points | 0.47 points (tt) | 3 points max | pa_cal |
-| calibrated code, best static PAE code | 2, 4 | 2 to 4, 2 to 4 | best code 1 from either end | pa_cal |
-| enable to done | 342.7 ns | 342.9 ns (ss_cold) | 600 ns max | pa_cal |
-| total supply power | 34.5 mW | 41.3 mW (ff_cold) | 75 mW max at tt | pa_cal |
-| nfet_01v8 stress | 1.70 V | 1.83 V (ff_cold) | 1.95 V max | pa_cal |
-| nfet_g5v0d10v5 stress | 3.19 V | 3.33 V (ff_cold) | 5.5 V max | pa_cal |
+| output power after calibration | 9.78 to 9.82 dBm | 8.56 dBm (ss_hot) | 8 dBm min | pa_cal |
+| PAE after calibration | 24.6 to 24.8% | 21.8% (ss_hot) | 20% min | pa_cal |
+| calibrated PAE under the best static code | 0.05 to 0.12 points | 0.46 points (ss_cold) | 3 points max | pa_cal |
+| calibrated code, best static PAE code | 2 to 3, 4 | 0 to 3, 2 to 4 | best code 1 from either end | pa_cal |
+| latched envelope under the largest seen | 0 mV | 0.22 mV (ss_cold) | 1 mV max | pa_cal |
+| enable to done | 502.7 ns | 502.9 ns (ss_cold) | 600 ns max | pa_cal |
+| total supply power | 34.7 mW | 41.5 mW (ff_cold) | 75 mW max at tt | pa_cal |
+| nfet_01v8 stress | 1.74 V | 1.90 V (ff_cold, comparator) | 1.95 V max | pa_cal |
+| nfet_g5v0d10v5 stress | 3.19 V | 3.38 V (ff_cold) | 5.5 V max | pa_cal |
 | switch conduction angle | 171° | 174° (ss_hot) | under 180° | pa_cal |
 | switch gate peak and floor, per period | 1.51 to 1.53 V, -0.15 to -0.16 V | 1.58 V, -0.16 V (ff_cold) | | pa_cal |
-| drain peak over vdd at the calibrated code | 2.23 to 2.26 | | 2.7 min, not met | pa_cal |
-| drain at switch turn-on over vdd, drain while conducting | 1.04 to 1.05, 0.51 V | | | pa_cal |
+| drain peak over vdd at the calibrated code | 2.18 to 2.26 | | 2.7 min, not met | pa_cal |
+| drain at switch turn-on over vdd, drain while conducting | 1.04 to 1.09, 0.52 V | | | pa_cal |
 | power delivered into rf_in | 0.98 mW | 0.95 mW (ss_hot) | | pa_cal |
-| vcas, its ripple, mid's peak (code 3, 2.44 GHz) | 2.22 V, 196 mV, 1.40 V | vcas 1.93 V (ss_hot); 2.50 V, 1.66 V (ff_cold) | | core_static |
-| supply to reference and bias settled | | 831 ns (ss_cold) | 1000 ns max | bias_start |
-| output after a kick, no drive | | 0.13 µV (ff_cold) | 3 mV max | quiet |
-| output 50 to 80 ns after a 60 ns drive is removed | | 2.0 µV (ff_cold) | 3 mV max | drive_cut |
-| output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C | | 8.40 dBm, 1.80 V | 8 dBm min, 1.95 V max | pa_cal |
-| latched envelope under the largest seen | 0.96 to 2.6 mV, not met | 8.1 mV (ff_cold) | 1 mV max | pa_cal |
-| comparator offset over envelope curvature | 25 at worst, not met, comparator unchanged | | 1 max | offset |
-| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 6.4 mV (calibrated PAE 0.16 points under the best) | | 10 mV max | cal_ramp |
+| comparator decision for 1 mV at an 8 dBm output | 1.6 ns | 3.6 ns (ss_cold) | 4.8 ns max | decision |
+| comparator offset over envelope curvature | 18 at worst (offset -6.7 to +5.6 mV, curvature 0.36 to 0.39 mV), not met | | 1 max | offset |
+| supply to reference and bias settled | | 886 ns (ss_cold) | 1000 ns max | bias_start |
+| output after a kick, no drive | | 1.0 µV | 3 mV max | quiet |
+| output 50 to 80 ns after a 60 ns drive is removed | | 2.7 µV | 3 mV max | drive_cut |
+| output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C | | 8.35 dBm, 1.85 V | 8 dBm min, 1.95 V max | pa_cal |
+| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 6.4 mV (calibrated PAE 0.23 points under the best) | | 10 mV max | cal_ramp |
 | unknown outputs after reset | 0 | | 0 | fsm_sim |
 
 The gate swings as a lobe on a floor near -0.15 V around vsw (0.63 V at tt) and conducts for
-171°, and the drain sits at 0.51 V while the switch conducts. The drain's hump peaks at 2.2 times
+171°, and the drain sits at 0.52 V while the switch conducts. The drain's hump peaks at 2.2 times
 vdd rather than the class E figure of about 3, because the drain takes on mid's capacitance once
-it falls to mid's level. The detector still ranks the codes partly by rf_out's second harmonic,
-so the calibrated code (2 at tt) lies two codes under the best static one, 0.26 to 0.47 points of
-PAE below it. The bank's cascode and step figures are in doc/bank_figures.rst and the cascode gate
-sweep in doc/vcas_sweep.rst, which was run before the driver was cascoded and the input match
-redone. The corner crossings are in doc/crossings.rst. The supply must be up for 1000 ns before en rises. Every unmet row is
-listed with its reason in `signoff/pending`, and the design failures met on the way in
+it falls to mid's level. The detector reads the envelope peak to peak behind a two-pole tap, and
+its envelope peaks within one or two codes of the best static PAE, so the calibrated code is at
+most 0.46 points of PAE under the best. The comparator decides within its strobe at every corner,
+but its untrimmed offset (sigma 2.8 mV) is several times the envelope's curvature near the best
+code, so on silicon the latched code would be set partly by mismatch. The worst nfet_01v8 stress,
+1.90 V at ff_cold, is on the comparator's release devices at the strobe. The bank's cascode and
+step figures are in doc/bank_figures.rst and the cascode gate sweep in doc/vcas_sweep.rst, which
+was run before the driver was cascoded and the input match redone. The corner crossings are in
+doc/crossings.rst. The supply must be up for 1000 ns before en rises. Every unmet row is listed
+with its reason in `signoff/pending`, and the design failures met on the way in
 `doc/failures.rst`.
 
 ![pa_cal waveforms at tt](doc/pa_cal_waveforms.png)
