@@ -113,9 +113,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, GNU make, Python 3 with
 venv, and the sky130A PDK under $PDK_ROOT.
 
-One pa_cal run (one corner, one frequency) takes about 4 CPU-minutes. The whole of CI (`.ci/run` on
-a clean clone, which ends in `make test`) took 16.5 minutes of wall time and 78 CPU-minutes on
-8 cores; the longest single run is cal_ramp, about 12 CPU-minutes.
+The whole of CI (`.ci/run` on a clean clone, which ends in `make test`) took 26 minutes of wall time
+(1558 s) on 8 cores, on the commit before the one that recorded this time. pa_cal simulates 700 ns,
+because the calibration ends about 503 ns after enable.
 
 ## Layout of the repository
 
