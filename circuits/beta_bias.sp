@@ -35,7 +35,7 @@ xndrv vdrv vdrv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2
 
 * detector gate bias
 xpdet vdet pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua
-xndet vdet vdet vdetr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower replica at its 1 ua/um
+xndet vdet vdet vdetr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one threshold at 1 ua/um above the lvt diode
 xldet vdetr vdetr vdetl vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=6.5 pd=49.2 ps=55.6 $ lvt diode, so trk rises with the comparator pair's threshold
 xrdet vdetl vss vss sky130_fd_pr__res_high_po_0p35 l=33 $ sets trk near 0.8 v at ss_cold for an 8 dbm output
 

@@ -4,8 +4,8 @@
 
 * tap
 * Two rc poles near the carrier hold the second harmonic of rf_out to a few percent at
-* the gate. Peak to peak cancels it only to first order, and with one pole its square
-* still moved the envelope by 1% from code to code.
+* the gate. Peak to peak cancels the harmonic only to first order, and with one pole
+* its square still moved the envelope by 1% from code to code.
 xctop rf_out tap sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pf, the load the output network was designed with
 xrlp1 tap tap2 vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ 650 ohm, first pole
 xclp1 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf
@@ -14,10 +14,8 @@ xclp gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, with the follower and 
 
 * trough clamp
 * The gate's trough is clamped to a buffered copy of vdet, so the follower reads the
-* tap's peak to peak. The second harmonic of rf_out moves the peak and the trough
-* alike and drops out to first order, so codes are ranked by the fundamental.
-* The clamp recharges the tap each time the envelope steps, and vdet alone would
-* take tens of ns to recover from that charge.
+* tap's peak to peak. The clamp recharges the tap each time the envelope steps, and
+* vdet alone would take tens of ns to recover from that charge.
 xnref vdd vdet cref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnrs1 cref idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua
 xnrs2 cref idet vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

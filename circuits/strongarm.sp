@@ -7,9 +7,9 @@ xpck clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd
 xnck clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge clock, late on the strobe's rising edge
-* The pair's channel forms when the tail pulls its source down, and half of that charge
-* comes from the integrating nodes. With the precharge already off it lifted them to
-* 2.1 v on a 1.6 v supply, so the precharge lets go a few hundred ps after the tail.
+* The pair's channel forms when the tail pulls its source down, and part of that charge
+* comes from the integrating nodes. The precharge lets go a few hundred ps after the
+* tail, so the charge comes from vdd and the nodes stay near the supply.
 xpcd1 clkdb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xncd1 clkdb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpcd2 clkd clkdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -17,10 +17,9 @@ xncd2 clkd clkdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 
 * preamplifier
 * In reset the pair's source and drains are pulled to vdd, so every strobe starts
-* from the same charge and its kickback on trk and hold returns in full. A floating
-* node here once left a 40 mv step on hold after the first strobe. The pair drives the
-* integrating nodes directly, because a cascode reset above its own threshold added
-* its mismatch to the offset.
+* from the same charge and its kickback on trk and hold returns in full. The pair
+* drives the integrating nodes directly, because a cascode reset above its own
+* threshold adds its mismatch to the offset.
 xntail src clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ strong, so the pair decides within the strobe at ss_cold
 xpsrc src clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xninp dip inp src vss sky130_fd_pr__nfet_01v8_lvt w=250 l=1 nf=10 ad=18.1 as=19.6 pd=264 ps=286 $ 250 um2 a side, 0.49 mv offset sigma by the kit data
