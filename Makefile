@@ -7,7 +7,7 @@ RUN ?= build/signoff/remit.sim.pa_cal/spec/pa_cal/tt_freq_2400000000.0_temp_27.0
 # benches run python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build pa_cal test unit signoff saves network fsm bank vcas_sweep ss_cold crossings plots clean
+.PHONY: all build pa_cal test unit signoff saves network fsm bank vcas_sweep ss_cold crossings late_drive plots clean
 
 all: build
 
@@ -60,6 +60,11 @@ ss_cold: build
 # shortest benches at the corner crossings, doc/crossings.rst; CI never runs signoff/crossings/
 crossings: build
 	$(PYTHON) scripts/crossings.py --jobs 3
+
+# pa_cal at tt and ss_hot with the drive on at enable and 180 ns after it, doc/late_drive.rst
+late_drive: build
+	$(PYTHON) scripts/late_drive.py 4 > build/late_drive.rst
+	mv build/late_drive.rst doc/late_drive.rst
 
 # waveforms of a pa_cal run, after make pa_cal
 plots: build

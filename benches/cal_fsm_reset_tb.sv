@@ -3,7 +3,8 @@
 module cal_fsm_reset_tb;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
+    logic       rst_n = 1'b0;
+    logic       clock_on = 1'b0;
     logic       en = 1'b0;
     logic       cmp = 1'b0;
     logic [2:0] code;
@@ -19,7 +20,11 @@ module cal_fsm_reset_tb;
         .cmp_clk(cmp_clk), .done(done)
     );
 
-    always #5 clk = ~clk;
+    // the clock starts only after the power-up reset has been released
+    always begin
+        wait (clock_on);
+        #5 clk = ~clk;
+    end
 
     function automatic integer count_unknown(input logic [6:0] bits);
         integer n = 0;
@@ -28,13 +33,13 @@ module cal_fsm_reset_tb;
         return n;
     endfunction
 
-    // sample twice a clock, away from both edges
-    always @(clk) begin
-        #2;
+    // sample every 5 ns, 2 ns away from the clock's edges, also while it is stopped
+    initial #3 forever begin
         if (checking) begin
             unknown_bits += count_unknown({code, trk_rst, hold_en, cmp_clk, done});
             samples++;
         end
+        #5;
     end
 
     // comparator answer: high in windows 1 to 3, low after
@@ -43,10 +48,12 @@ module cal_fsm_reset_tb;
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
-        #12 rst_n = 1'b0;
-        #3 checking = 1'b1;
-        #40 rst_n = 1'b1;
-        $display("reset released at %0t", $time);
+
+        // power-up: rst_n low from time zero, released before the clock's first edge
+        #1 checking = 1'b1;
+        #19 rst_n = 1'b1;
+        $display("power-up reset released at %0t, clock stopped", $time);
+        #10 clock_on = 1'b1;
 
         repeat (5) @(posedge clk);
         #3 en = 1'b1;

@@ -1,13 +1,13 @@
 pa_cal: whole amplifier, calibration at enable, then the latched code
 .include circuits/remit_pa.sp
 .include benches/pa_cal_save.inc
-.param freq=2.44e9
+.param freq=2.44e9 drive_delay=0
 
 * supply and 50 ohm ports
 vdd vdd 0 {vdd}
-* 0 dBm available, switched on over 2 ns
+* 0 dBm available, switched on over 2 ns after drive_delay
 vin src 0 dc 0
-bin src_on src v={0.632*sin(6.283185307*freq*time)*min(1, time/2n)}
+bin src_on src v={0.632*sin(6.283185307*freq*time)*min(1, max(0, time - drive_delay)/2n)}
 rs src_on rf_in 50
 rl rf_out 0 50
 

@@ -35,9 +35,15 @@ module cal_fsm (
     wire [2:0] index = step[4:2];
     wire [1:0] phase = step[1:0];
 
+    // Active-high copy of the reset. always_comb runs once at time zero, so a rst_n that is
+    // low from power-up resets the flops without a clock edge, as the level-sensitive reset
+    // of a flop does in silicon.
+    logic reset;
+    always_comb reset = !rst_n;
+
     // rising-edge state
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
             en_meta     <= 1'b0;
             en_sync     <= 1'b0;
             en_last     <= 1'b0;
@@ -101,8 +107,8 @@ module cal_fsm (
     end
 
     // falling-edge halves of the strobes
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or posedge reset) begin
+        if (reset) begin
             trk_arm    <= 1'b0;
             strobe_arm <= 1'b0;
         end else begin

@@ -10,38 +10,28 @@ import sys
 import tomllib
 
 CONFIG = "signoff/crossings/crossings.toml"
-LIMITS = ["signoff/remit.limits.toml", "signoff/remit.toml", "signoff/pa_core.limits.toml"]
 OUTPUT = "doc/crossings.rst"
 OUT = "build/signoff/crossings"
 ALL = ["ff_hot_1v4", "ss_cold_1v6", "ss_hot_rc_low", "ff_cold_rc_high"]
 
-# crossings, extra arguments of signoff sim, and figures shown beside those that rows use
+# crossings, extra arguments of signoff sim, and figures shown in the table
 PLAN = {
     "core_static": (ALL, ["--at", "code=0,7", "--at", "freq=2.40e9"],
-                    ["pout_dbm", "pae_pct", "gate_peak_v", "gate_floor_v", "switch_drain_gate_v", "vcas_v"]),
+                    ["pout_dbm", "pae_pct", "vcas_move_mv", "vmax_lv_v", "vmax_hv_v", "gate_peak_v", "gate_floor_v",
+                     "switch_drain_gate_v", "vcas_v"]),
     "bank": (ALL, [], ["ron_path_ohm", "step_ff", "cdrain_code0_ff", "q_bank"]),
-    "bias_start": (ALL, ["--at", "ramp_ns=100,10000"], []),
-    "quiet": (ALL, [], []),
+    "bias_start": (ALL, ["--at", "ramp_ns=100,10000"], ["start_ns"]),
+    "quiet": (ALL, [], ["vout_peak_mv"]),
     "pa_cal": (["ff_hot_1v4", "ss_cold_1v6"], ["--at", "freq=2.40e9,2.48e9"],
-               ["code", "best_code", "gate_peak_v", "gate_floor_v", "pdc_mw"]),
-    "offset": (ALL, ["--samples", "30"], ["curvature_mv", "common_mode_v"]),
-    "drive_cut": (ALL, [], []),
-    "decision": (ALL, [], ["trk_over_hold_up_mv", "trk_over_hold_down_mv"]),
+               ["pout_dbm", "pae_pct", "code", "best_code", "latched_shortfall_mv", "vmax_lv_v", "gate_peak_v",
+                "gate_floor_v", "pdc_mw"]),
+    "offset": (ALL, ["--samples", "30"], ["offset_to_step", "curvature_mv", "common_mode_v"]),
+    "drive_cut": (ALL, [], ["vout_peak_mv"]),
+    "decision": (ALL, [], ["decision_ns", "trk_over_hold_up_mv", "trk_over_hold_down_mv"]),
+    "chain_error": (ALL, [], ["chain_error_mv", "trk_minus_hold_mv"]),
 }
-DEFAULT = ["core_static", "bank", "bias_start", "quiet", "pa_cal", "drive_cut", "decision"]
+DEFAULT = ["core_static", "bank", "bias_start", "quiet", "pa_cal", "drive_cut", "decision", "chain_error"]
 NUMBER = r"[-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|nan|inf)"
-
-
-def limits():
-    """Rows that hold at every corner, and so at every crossing, by figure."""
-    rows = {}
-    for path in LIMITS:
-        with open(path, "rb") as file:
-            for spec in tomllib.load(file).get("spec", []):
-                if spec.get("stretch") or ("corners" in spec and "samples" not in spec):
-                    continue
-                rows.setdefault(spec["figure"], []).append(spec)
-    return rows
 
 
 def label(folder, crossing):
@@ -55,10 +45,13 @@ def label(folder, crossing):
     return ", ".join(parts) or "-"
 
 
-def simulate(bench, crossing):
-    """Figures of every run of one bench at one crossing, or the reason a run failed."""
+def simulate(bench, corner):
+    """Figures of every run of one bench at one crossing, and signoff's own verdict on each row."""
+    crossing = corner["name"]
     out = f"{OUT}/{bench}_{crossing}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "-j", "1", "--out", out] + PLAN[bench][1]
+    # the crossing's own supply and temperature, so that rows with their own do not add runs
+    own = ["--at", f"vdd={corner['vdd']:g}", "--at", f"temp={corner['temp']:g}"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "-j", "1", "--out", out] + own + PLAN[bench][1]
     result = subprocess.run(command, capture_output=True, text=True)
     source = re.search(r"Not a sign-off\. (\w+)", result.stdout)
     folders = sorted(glob.glob(f"{out}/spec/{bench}/{crossing}*"))
@@ -75,20 +68,10 @@ def simulate(bench, crossing):
                 for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", open(path).read(), re.M):
                     figures[name] = float(value)
         runs[label(folder, crossing)] = figures
+    verdicts = [line.strip() for line in result.stdout.splitlines() if line.startswith("row ")]
     failures = [line for line in result.stdout.splitlines()
                 if line.startswith(f"{bench} {crossing}") and "exited" in line]
-    return runs, failures, source.group(1).lower()
-
-
-def bound(spec):
-    parts = [f"min {spec['min']:g}"] if "min" in spec else []
-    parts += [f"max {spec['max']:g}"] if "max" in spec else []
-    return f"{' '.join(parts)} {spec.get('unit', '')}".strip()
-
-
-def missed(value, specs):
-    return any(value != value or value < spec.get("min", -float("inf")) or value > spec.get("max", float("inf"))
-               for spec in specs)
+    return runs, verdicts + failures, source.group(1).lower()
 
 
 def table(head, rows):
@@ -99,30 +82,22 @@ def table(head, rows):
     return lines + [rule]
 
 
-def section(bench, results, rows):
-    extra = PLAN[bench][2]
-    ruled = sorted({name for runs, _, _ in results.values() for figures in runs.values() for name in figures
-                    if f"{bench}.{name}" in rows})
-    figures = ruled + [name for name in extra if name not in ruled]
+def section(bench, results):
     columns = [(crossing, run, figures_of_run, source) for crossing, (runs, _, source) in results.items()
                for run, figures_of_run in runs.items()]
-    head = [["figure", "row"] + [crossing for crossing, _, _, _ in columns],
-            ["", ""] + [run for _, run, _, _ in columns],
-            ["", ""] + [source for _, _, _, source in columns]]
+    head = [["figure"] + [crossing for crossing, _, _, _ in columns],
+            [""] + [run for _, run, _, _ in columns],
+            [""] + [source for _, _, _, source in columns]]
     body = []
-    for name in figures:
-        specs = rows.get(f"{bench}.{name}", [])
-        cells = [name, ", ".join(f"{spec['name']} {bound(spec)}" for spec in specs) or "-"]
-        for _, _, values, _ in columns:
-            if name not in values:
-                cells.append("failed" if specs and not values else "-")
-                continue
-            cells.append(f"{values[name]:.4g}" + (" (miss)" if missed(values[name], specs) else ""))
+    for name in PLAN[bench][2]:
+        cells = [name] + [f"{values[name]:.4g}" if name in values else "-" for _, _, values, _ in columns]
         body.append(cells)
     lines = [bench, "-" * len(bench), ""] + table(head, body) + [""]
-    failures = [line for _, failed, _ in results.values() for line in failed]
-    if failures:
-        lines += ["Runs that gave no figures:", ""] + [f"- ``{line}``" for line in failures] + [""]
+    verdicts = [line for _, printed, _ in results.values() for line in printed]
+    if verdicts:
+        lines += ["signoff sim's verdicts:", ""] + [f"- ``{line}``" for line in verdicts] + [""]
+    else:
+        lines += ["No row of the configuration judges this bench.", ""]
     return lines
 
 
@@ -138,28 +113,27 @@ def main():
         parser.error(f"no plan for {', '.join(unknown)}")
 
     with open(CONFIG, "rb") as file:
-        corners = tomllib.load(file)["corner"]
+        corners = {corner["name"]: corner for corner in tomllib.load(file)["corner"]}
     jobs = [(bench, crossing) for bench in arguments.benches for crossing in PLAN[bench][0]]
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        done = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs)))
+        done = dict(zip(jobs, pool.map(lambda job: simulate(job[0], corners[job[1]]), jobs)))
 
-    rows = limits()
     lines = ["Corner crossings",
              "================",
              "",
              "Generated by ``python3 scripts/crossings.py`` (``make crossings``) from ``signoff sim`` runs of",
              f"``{CONFIG}``, which CI does not run. The four corners of the specification leave out",
              "the crossings of process with supply and temperature and those of the transistors with the",
-             "passives. Each block's shortest bench is run once at each crossing below, and every figure",
-             "is compared with the rows of the project that hold at every corner. A figure outside its",
-             "row is marked (miss), and a run that gave no figures is marked failed. The third line of",
-             "each table's heading names the netlist that was simulated.",
+             "passives. Each block's shortest bench is run once at each crossing below, with the rows of",
+             "the whole circuit. Under each table stands the verdict that ``signoff sim`` printed on every",
+             "row of that bench at each crossing, and a run that gave no figures is listed there too.",
+             "The third line of each table's heading names the netlist that was simulated.",
              ""]
     lines += table([["crossing", "process", "vdd (V)", "temp (C)", "res, cap"]],
                    [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical")]
-                    for c in corners]) + [""]
+                    for c in corners.values()]) + [""]
     for bench in arguments.benches:
-        lines += section(bench, {crossing: done[(bench, crossing)] for crossing in PLAN[bench][0]}, rows)
+        lines += section(bench, {crossing: done[(bench, crossing)] for crossing in PLAN[bench][0]})
     with open(OUTPUT, "w") as file:
         file.write("\n".join(lines).rstrip() + "\n")
     print(f"crossings: wrote {OUTPUT}")

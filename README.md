@@ -99,6 +99,12 @@ calibration bench at typical, both band edges; the second runs the tests and the
     make pa_cal
     make test
 
+`make pa_cal` prints every figure of both runs and the verdict of `signoff sim` on each row that
+pa_cal carries at tt. `signoff sim` exits non-zero when any of those rows misses, listed rows
+included, so make then reports an error after the figures. class_e_peak is such a row (it stays in
+signoff/pending), so `make pa_cal` ends in Error 1 today, and the row lines above it say which rows
+missed. A zero exit means that every row of pa_cal was met at tt.
+
 `make test` builds a Python environment in build/venv, runs the measurement tests with pytest,
 then `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Other
 targets: `make bank` (cascode and bank figures at every corner, doc/bank_figures.rst),
