@@ -25,8 +25,10 @@ vtrk_rst trk_rst 0 0
 vhold_en hold_en 0 0
 xdet rf_out vdet idet trk_rst hold_en trk hold vdd 0 env_detector
 
+* vcas charges from the drive with a time constant of about 45 ns at ss_hot, and after
+* 250 ns it moves by under 2 mV over the last 20 ns at every corner at codes 0 and 7
 .options method=gear interp
-.tran 4p 60n 0 4p
+.tran 4p 250n 0 4p
 
 .control
 set num_threads=1

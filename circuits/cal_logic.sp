@@ -35,6 +35,9 @@ xout_done a_done vss vss vdd vdd done sky130_fd_sc_hd__buf_2 $ one pin
 
 * wire loads, estimated
 cw_clk clk_buf vss 5f
+cw_rst rst_buf vss 5f
+cw_en en_buf vss 5f
+cw_cmp_in cmp_buf vss 5f
 cw_code0 code0 vss 20f
 cw_code1 code1 vss 20f
 cw_code2 code2 vss 20f

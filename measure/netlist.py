@@ -3,6 +3,9 @@ import re
 from dataclasses import dataclass
 
 
+MOS = re.compile(r"sky130_fd_pr__\w*[np]fet\w*$")
+
+
 class NetlistError(Exception):
     pass
 
@@ -85,10 +88,15 @@ def _instance(words):
     return fields[:-1], fields[-1]
 
 
+def is_mos(model):
+    return bool(MOS.match(model))
+
+
 def flatten(subcircuits, top, instance, nets, models, blocks=None):
     """Devices of the given models below one instance of top, named as
     ngspice names nodes. nets lists the parent's nets on top's ports, and
-    blocks, if given, keeps only the devices below those subcircuits."""
+    blocks, if given, keeps only the devices below those subcircuits.
+    models None takes every MOS device: each kit fet instance and each m line."""
     if top not in subcircuits:
         raise NetlistError(f"subcircuit {top} is not defined")
     devices = []
@@ -108,14 +116,25 @@ def _walk(subcircuits, name, path, nets, models, blocks, block, devices):
             return "0"
         return mapping.get(local, f"{path}.{local}")
 
+    def chosen(model):
+        return is_mos(model) if models is None else model in models
+
     for words in definition.lines:
+        if words[0].startswith("m"):
+            if len(words) < 6:
+                raise NetlistError(f"{path}.{words[0]}: a MOS line needs four nodes and a model")
+            if models is None or words[5] in models:
+                if blocks is None or block is not None:
+                    d, g, s, b = (node(c) for c in words[1:5])
+                    devices.append(Device(f"{path}.{words[0]}", words[5], d, g, s, b, block or name))
+            continue
         if not words[0].startswith("x"):
             continue
         connections, target = _instance(words)
         inner_block = block
         if block is None and (blocks is None or target in blocks):
             inner_block = target if blocks is not None else name
-        if target in models:
+        if chosen(target):
             if blocks is not None and block is None:
                 continue
             if len(connections) != 4:

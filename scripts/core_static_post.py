@@ -15,6 +15,8 @@ PORTS = ["drv_in", "drv_out", "sw_gate", "drain", "vcas", "b0", "b1", "b2", "vdd
 NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
 PERIODS = 10
 GATE_MARGIN = 0.05
+SETTLE_WINDOW = 20e-9
+SETTLE_LIMIT_MV = 10
 
 
 
@@ -49,7 +51,9 @@ def run():
 
     record = measure.read_raw(os.path.join(folder, "core_static.raw"))
     cells = measure.parse_subcircuits([os.path.join(folder, "cells.spice")])
-    devices = measure.flatten(cells, CORE, INSTANCE, PORTS, {LOW_VOLTAGE, HIGH_VOLTAGE, NATIVE})
+    devices = measure.flatten(cells, CORE, INSTANCE, PORTS, None)
+    # a device type without a limit fails here, before any figure is taken
+    measure.by_class(devices)
     groups = {model: [d for d in devices if d.model == model] for model in (LOW_VOLTAGE, HIGH_VOLTAGE, NATIVE)}
     if not groups[LOW_VOLTAGE] or not groups[HIGH_VOLTAGE]:
         raise measure.PostError(f"found {len(groups[LOW_VOLTAGE])} nfet_01v8 and {len(groups[HIGH_VOLTAGE])} "
@@ -73,6 +77,14 @@ def run():
     power = measure.pae(time, record["v(rf_out)"], record["v(rf_in)"], input_current, supplies, freq, t0, t1)
 
     vcas_block, _, _ = measure.per_period(time, record["v(vcas)"], freq, t0, t1)
+
+    # settling of vcas, from per-period means so that the carrier ripple does not count
+    late, _, _ = measure.per_period(time, record["v(vcas)"], freq, t1 - SETTLE_WINDOW, t1)
+    late_means = late.mean(axis=1)
+    vcas_move_mv = float(late_means.max() - late_means.min()) * 1e3
+    if vcas_move_mv > SETTLE_LIMIT_MV:
+        raise measure.PostError(f"vcas still moves by {vcas_move_mv:.1f} mV over the last "
+                                f"{SETTLE_WINDOW * 1e9:.0f} ns, over {SETTLE_LIMIT_MV} mV, so the run is too short")
     mid = record[f"v({INSTANCE}.mid)"]
     gate = record["v(sw_gate)"]
     drain = record["v(drain)"]
@@ -86,6 +98,7 @@ def run():
         "pae_pct": power.pae_pct,
         "vcas_v": float(vcas_block.mean()),
         "vcas_ripple_mv": float(np.mean(vcas_block.max(axis=1) - vcas_block.min(axis=1))) * 1e3,
+        "vcas_move_mv": vcas_move_mv,
         "mid_peak_v": float(mid[steady].max()),
         "switch_drain_gate_v": float((mid - gate)[steady].max()),
         "gate_peak_v": peak,
@@ -99,6 +112,7 @@ def run():
     }
     if groups[NATIVE]:
         results["vmax_native_v"] = measure.largest_stress(groups[NATIVE], record)[0]
+    results.update({name: volts for name, (volts, _, _) in measure.class_stress(devices, record).items()})
     return results
 
 

@@ -17,14 +17,14 @@ ALL = ["ff_hot_1v4", "ss_cold_1v6", "ss_hot_rc_low", "ff_cold_rc_high"]
 # crossings, extra arguments of signoff sim, and figures shown in the table
 PLAN = {
     "core_static": (ALL, ["--at", "code=0,7", "--at", "freq=2.40e9"],
-                    ["pout_dbm", "pae_pct", "vcas_move_mv", "vmax_lv_v", "vmax_hv_v", "gate_peak_v", "gate_floor_v",
-                     "switch_drain_gate_v", "vcas_v"]),
+                    ["pout_dbm", "pae_pct", "vcas_move_mv", "vmax_lv_v", "vmax_hv_v", "vmax_1v8_v", "vmax_5v0_v",
+                     "gate_peak_v", "gate_floor_v", "switch_drain_gate_v", "vcas_v"]),
     "bank": (ALL, [], ["ron_path_ohm", "step_ff", "cdrain_code0_ff", "q_bank"]),
     "bias_start": (ALL, ["--at", "ramp_ns=100,10000"], ["start_ns"]),
     "quiet": (ALL, [], ["vout_peak_mv"]),
     "pa_cal": (["ff_hot_1v4", "ss_cold_1v6"], ["--at", "freq=2.40e9,2.48e9"],
-               ["pout_dbm", "pae_pct", "code", "best_code", "latched_shortfall_mv", "vmax_lv_v", "gate_peak_v",
-                "gate_floor_v", "pdc_mw"]),
+               ["pout_dbm", "pae_pct", "code", "best_code", "latched_shortfall_mv", "vmax_lv_v", "vmax_hv_v",
+                "vmax_1v8_v", "vmax_3v3_v", "vmax_5v0_v", "gate_peak_v", "gate_floor_v", "pdc_mw"]),
     "offset": (ALL, ["--samples", "30"], ["offset_to_step", "curvature_mv", "common_mode_v"]),
     "drive_cut": (ALL, [], ["vout_peak_mv"]),
     "decision": (ALL, [], ["decision_ns", "trk_over_hold_up_mv", "trk_over_hold_down_mv"]),

@@ -7,8 +7,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import measure  # noqa: E402
-from measure.pa_cal import (BIAS_NETS, HIGH_VOLTAGE, INSTANCE, LOW_VOLTAGE, SUPPLIES, TOP,  # noqa: E402
-                            needed_vectors, stress_devices)
+from measure.pa_cal import (BIAS_NETS, HIGH_VOLTAGE, INSTANCE, LOW_VOLTAGE, SUPPLIES,  # noqa: E402
+                            needed_vectors, nfet_group, run_netlists, stress_devices)
 
 CODES = 8
 AFTER_DONE = 20e-9
@@ -57,10 +57,11 @@ def run():
     freq = float(measure.environment("SIGNOFF_FREQ"))
 
     record = measure.read_raw(os.path.join(folder, "pa_cal.raw"))
-    netlists = [os.path.join(folder, "cells.spice"), os.path.join("circuits", f"{TOP}.sp")]
-    devices = stress_devices(netlists)
-    if not devices:
-        raise measure.PostError(f"no {LOW_VOLTAGE} or {HIGH_VOLTAGE} found below {INSTANCE}")
+    devices = stress_devices(run_netlists(folder))
+    classes = measure.by_class(devices)
+    empty = [name for name in measure.CLASS_LIMIT_V if name not in classes]
+    if empty:
+        raise measure.PostError(f"no device of limit class {', '.join(empty)} found below {INSTANCE}")
     missing = record.missing(needed_vectors(devices))
     if missing:
         shown = ", ".join(missing[:6]) + (" ..." if len(missing) > 6 else "")
@@ -109,8 +110,8 @@ def run():
     calibrated = power(record, freq, calibrated_start, time[-1])
 
     settle = measure.settling_time(time, record["v(rf_out)"], freq, enable, time[-1])
-    low = [device for device in devices if device.model == LOW_VOLTAGE]
-    high = [device for device in devices if device.model == HIGH_VOLTAGE]
+    low = nfet_group(devices, LOW_VOLTAGE)
+    high = nfet_group(devices, HIGH_VOLTAGE)
     if not low or not high:
         raise measure.PostError(f"found {len(low)} nfet_01v8 and {len(high)} nfet_g5v0d10v5, expected both")
     gate = record[f"v({INSTANCE}.sw_gate)"]
@@ -131,6 +132,11 @@ def run():
     drifts.append(abs((at("v(vdd)", done) - at(f"v({INSTANCE}.vcas)", done))
                       - (at("v(vdd)", enable) - at(f"v({INSTANCE}.vcas)", enable))))
 
+    # the worst device of each class goes to the log, beside the figures
+    stress = measure.class_stress(devices, record)
+    for name, (volts, device, pair) in stress.items():
+        print(f"{name} {volts:.3f} V on {measure.worst_node(device, pair)}", file=sys.stderr)
+
     results = {"code": int(calibrated_codes[0])}
     results.update(figures)
     results.update({
@@ -147,6 +153,7 @@ def run():
         "settle_ns": (settle - enable) * 1e9,
         "vmax_lv_v": measure.largest_stress(low, record)[0],
         "vmax_hv_v": measure.largest_stress(high, record)[0],
+        **{name: volts for name, (volts, _, _) in stress.items()},
         "conduction_deg": measure.conduction_angle(time, gate, threshold, freq, calibrated_start, time[-1]),
         "gate_peak_v": peak,
         "gate_floor_v": floor,

@@ -16,18 +16,33 @@ FIGURES = [("pout_dbm", "output power (dBm)", "{:.2f}"),
            ("vmax_hv_v", "largest nfet_g5v0d10v5 stress (V)", "{:.2f}")]
 
 
-def run(corner, vcas):
-    command = ["signoff", "sim", "signoff/remit.toml", "vcas_sweep", "--corner", corner,
-               "--at", f"vcas_set={vcas}", "--at", f"code={CODE}"]
+def run(bench, corner, settings):
+    label = ", ".join(f"{name} {value}" for name, value in settings.items())
+    command = ["signoff", "sim", "signoff/remit.toml", bench, "--corner", corner, "-j", "1",
+               "--out", f"build/vcas_sweep/{bench}-{corner}-" + "-".join(str(v) for v in settings.values())]
+    for name, value in settings.items():
+        command += ["--at", f"{name}={value}"]
     result = subprocess.run(command, capture_output=True, text=True)
-    line = next((l for l in result.stdout.splitlines() if l.startswith(f"vcas_sweep {corner}")), None)
+    line = next((l for l in result.stdout.splitlines() if l.startswith(f"{bench} {corner}")), None)
     if result.returncode != 0 or line is None or ":" not in line:
-        sys.exit(f"vcas_sweep: the bench failed at {corner}, vcas {vcas} V\n{result.stdout}{result.stderr}")
+        sys.exit(f"vcas_sweep: {bench} failed at {corner}, {label}\n{result.stdout}{result.stderr}")
     values = dict(re.findall(r"(\w+)=([-\d.eE+]+)", line.split(":", 1)[1]))
-    missing = [name for name, _, _ in FIGURES if name not in values]
+    needed = [name for name, _, _ in FIGURES] if bench == "vcas_sweep" else ["vcas_v"]
+    missing = [name for name in needed if name not in values]
     if missing:
-        sys.exit(f"vcas_sweep: {corner} at {vcas} V printed no {', '.join(missing)}\n{line}")
+        sys.exit(f"vcas_sweep: {bench} at {corner}, {label} printed no {', '.join(missing)}\n{line}")
     return {name: float(value) for name, value in values.items()}
+
+
+def peaks(sweeps, name):
+    best = [max(VOLTAGES, key=lambda vcas: sweep[vcas][name]) for sweep in sweeps.values()]
+    low, high = min(best), max(best)
+    text = f"{low:.1f} V" if low == high else f"{low:.1f} to {high:.1f} V"
+    if low == VOLTAGES[0]:
+        text += ", the lowest voltage swept"
+    elif high == VOLTAGES[-1]:
+        text += ", the highest voltage swept"
+    return text
 
 
 def table(rows, head):
@@ -39,6 +54,11 @@ def table(rows, head):
 
 
 def main():
+    sweeps = {corner: {vcas: run("vcas_sweep", corner, {"vcas_set": vcas, "code": CODE}) for vcas in VOLTAGES}
+              for corner in CORNERS}
+    rectifier = {corner: run("core_static", corner, {"code": CODE})["vcas_v"] for corner in CORNERS}
+    held = ", ".join(f"{rectifier[corner]:.2f} V at {corner}" for corner in CORNERS)
+
     print("Cascode gate sweep")
     print("==================")
     print()
@@ -46,16 +66,15 @@ def main():
     print(f"pa_core with pa_passives, beta_bias and env_detector, bench ``benches/vcas_sweep.sp`` at code {CODE}")
     print("and 2.44 GHz. The bench forces vcas from a source, whose power is counted in the PAE, over")
     print("the rectifier and clamp of pa_core. Above the clamp's own level the source also feeds the")
-    print("clamp, and that current is in the PAE at the higher voltages. Output power peaks at 2.4 to")
-    print("2.6 V and PAE at 2.2 to 2.4 V, against mid's C·V²·f loss and the switch stress, which both")
-    print("grow with vcas. The rectifier and clamp hold vcas at 2.51 V at tt, 2.19 V at ss_hot and")
-    print("2.70 V at ff_cold (core_static, code 3).")
+    print("clamp, and that current is in the PAE at the higher voltages. Over the corners, output power")
+    print(f"peaks at {peaks(sweeps, 'pout_dbm')}, and PAE at {peaks(sweeps, 'pae_pct')}. mid's C·V²·f loss")
+    print("and the switch stress both grow with vcas. Once settled, the rectifier and clamp hold vcas")
+    print(f"at {held} (core_static, code {CODE}).")
     for corner in CORNERS:
-        results = {vcas: run(corner, vcas) for vcas in VOLTAGES}
+        results = sweeps[corner]
         print()
-        title = f"{corner}"
-        print(title)
-        print("-" * len(title))
+        print(corner)
+        print("-" * len(corner))
         print()
         head = ["figure"] + [f"{vcas:.1f} V" for vcas in VOLTAGES]
         rows = [[label] + [form.format(results[v][name]) for v in VOLTAGES] for name, label, form in FIGURES]

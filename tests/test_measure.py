@@ -122,6 +122,51 @@ def test_largest_stress_both_orders(order):
     assert measure.largest_stress(low, record)[0] == pytest.approx(1.2, abs=0.01)
 
 
+def every_mos(order):
+    cells = measure.parse_subcircuits([case("stress.sp")])
+    devices = measure.flatten(cells, "top", "xdut", ["drain", "g", "0", "out", "0"], None,
+                              blocks={"blocka", "blockb"})
+    return devices if order else devices[::-1]
+
+
+def test_every_mos_type_is_taken():
+    names = sorted((device.name, device.model) for device in every_mos(True))
+    assert names == [("xdut.xa.xm1", "sky130_fd_pr__nfet_01v8"), ("xdut.xa.xm9", "sky130_fd_pr__pfet_01v8"),
+                     ("xdut.xb.xm2", "sky130_fd_pr__nfet_g5v0d10v5")]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_stress_by_limit_class(order):
+    record = measure.read_raw(case("stress.raw"))
+    figures = measure.class_stress(every_mos(order), record)
+    assert sorted(figures) == ["vmax_1v8_v", "vmax_5v0_v"]
+    assert figures["vmax_1v8_v"][0] == pytest.approx(1.2, abs=0.01)
+    assert figures["vmax_5v0_v"][0] == pytest.approx(1.5, abs=0.01)
+    assert figures["vmax_5v0_v"][1].name == "xdut.xb.xm2"
+
+
+def test_limit_classes():
+    assert measure.CLASS_LIMIT_V == {"1v8": 1.95, "3v3": 3.3, "5v0": 5.5}
+    assert measure.OPERATING_CLASS["sky130_fd_pr__pfet_01v8_hvt"] == "1v8"
+    assert measure.OPERATING_CLASS["sky130_fd_pr__nfet_03v3_nvt"] == "3v3"
+    assert measure.OPERATING_CLASS["sky130_fd_pr__nfet_05v0_nvt"] == "5v0"
+
+
+def test_unknown_type_and_mos_line_fail(tmp_path):
+    netlist = tmp_path / "odd.sp"
+    netlist.write_text(".subckt top d g s\n"
+                       "xa d g s s sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                       "xb d g s s sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5\n"
+                       "m1 d g s s plain_nmos w=1u l=1u\n"
+                       "xr d s s sky130_fd_pr__res_high_po w=0.35 l=5\n"
+                       ".ends\n")
+    devices = measure.flatten(measure.parse_subcircuits([str(netlist)]), "top", "xdut", ["d", "g", "0"], None)
+    assert sorted(device.model for device in devices) == ["plain_nmos", "sky130_fd_pr__nfet_01v8",
+                                                          "sky130_fd_pr__pfet_g5v0d10v5"]
+    with pytest.raises(measure.PostError, match="plain_nmos, sky130_fd_pr__pfet_g5v0d10v5"):
+        measure.by_class(devices)
+
+
 @pytest.mark.parametrize("envelope, expected", [
     ([1, 2, 3, 4, 6, 5, 3, 2], 6 - (4 + 5) / 2),
     ([2, 3, 5, 6, 4, 3, 2, 1], 6 - (5 + 4) / 2),

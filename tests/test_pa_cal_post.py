@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
 
 from make_cases import CORE_CELL, write_raw  # noqa: E402
-from measure.pa_cal import needed_vectors, stress_devices  # noqa: E402
+import measure  # noqa: E402
+from measure.pa_cal import needed_vectors, project_netlists, run_netlists, stress_devices  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POST = os.path.join(ROOT, "scripts", "pa_cal_post.py")
@@ -20,21 +21,42 @@ BEST = 3
 CELLS = CORE_CELL + """.subckt pa_passives rf_in drv_in drv_out sw_gate drain rf_out vcas vdrv vsw vdd vss
 .ends
 .subckt env_detector rf_out vdet idet trk_rst hold_en trk hold vdd vss
+xnbuf vdd trk env vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=5.8 as=6.5 pd=49.2 ps=55.6
 .ends
 .subckt strongarm inp inn clk out vdd vss
 .ends
 .subckt beta_bias vdrv vsw vdet idet vdd vss
 xrep vsw vsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn pb pb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
 .ends
 """
 
-TOP = """* synthetic top level for the post-processor test
+# the deck as signoff writes it, with remit_pa and cal_logic in line
+RUN = """synthetic run deck for the post-processor test
+.include cells.spice
+.subckt cal_logic clk rst_n en cmp code0 code1 code2 trk_rst hold_en cmp_clk done vdd vss
+xin_clk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_1
+.ends cal_logic
 .subckt remit_pa rf_in rf_out clk rst_n en done code0 code1 code2 vdd vss
 xcore drv_in drv_out sw_gate drain vcas code0 code1 code2 vdd vss pa_core
 xpass rf_in drv_in drv_out sw_gate drain rf_out vcas vdrv vsw vdd vss pa_passives
+xdet rf_out vdet idet trk_rst hold_en trk hold vdd vss env_detector
+xcmp trk hold cmp_clk cmp vdd vss strongarm
 xbias vdrv vsw vdet idet vdd vss beta_bias
-.ends
+xlogic clk rst_n en cmp code0 code1 code2 trk_rst hold_en cmp_clk done vdd vss cal_logic
+.ends remit_pa
+xdut rf_in rf_out clk rst_n en done code0 code1 code2 vdd 0 remit_pa
+.end
 """
+
+
+def write_netlists(folder, cells=CELLS):
+    (folder / "run.sp").write_text(RUN)
+    (folder / "cells.spice").write_text(cells)
 
 
 def amplitude(code):
@@ -82,6 +104,10 @@ def waveforms(names, latched=None):
         "v(xdut.xcore.mid)": 0.5 + 0.4 * np.sin(phase),
         "v(xdut.trk)": trk, "v(xdut.hold)": trk, "v(xdut.cmp_clk)": strobe,
         "v(xdut.vdrv)": np.full_like(time, 0.83), "v(xdut.vdet)": 0.8 + 0.01 * time / time[-1],
+        "v(xdut.drv_out)": 1.5 + 4.0 * np.sin(phase), "v(xdut.xdet.env)": np.full_like(time, -1.0),
+        "v(xdut.xbias.pb)": np.full_like(time, 1.7), "v(clk)": np.zeros_like(time),
+        "v(xdut.xlogic.clk_buf)": np.zeros_like(time),
+        "v(xdut.xlogic.xin_clk.a_27_47#)": np.full_like(time, -0.3),
     }
     for i in range(3):
         signals[f"v(code{i})"] = VDD * ((code >> i) & 1)
@@ -91,10 +117,8 @@ def waveforms(names, latched=None):
 @pytest.fixture(scope="module")
 def run_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pa_cal")
-    (folder / "circuits").mkdir()
-    (folder / "circuits" / "remit_pa.sp").write_text(TOP)
-    (folder / "cells.spice").write_text(CELLS)
-    devices = stress_devices([str(folder / "cells.spice"), str(folder / "circuits" / "remit_pa.sp")])
+    write_netlists(folder)
+    devices = stress_devices(run_netlists(str(folder)))
     names = needed_vectors(devices)
     time, columns = waveforms(names)
     write_raw(str(folder / "pa_cal.raw"), "synthetic pa_cal record", ["time"] + names, [time] + columns)
@@ -116,6 +140,7 @@ def test_devices_and_saves(run_folder):
     _, names, _, _ = run_folder
     assert "v(xdut.xcore.mid)" in names and "v(xdut.drain)" in names
     assert "v(xdut.vsw)" in names and "v(0)" not in names
+    assert "v(xdut.xlogic.xin_clk.a_27_47#)" in names and "v(xdut.xbias.pb)" in names
 
 
 def test_end_to_end(run_folder):
@@ -137,6 +162,12 @@ def test_end_to_end(run_folder):
     assert 330 < values["settle_ns"] < 350
     assert values["vmax_hv_v"] == pytest.approx(3.6, abs=0.02)
     assert values["vmax_lv_v"] == pytest.approx(1.55, abs=0.02)
+    # the standard cell's pfet_01v8_hvt (drain -0.3 V, source at vdd) sets the 1.8 V class,
+    # over beta_bias's 1.7 V diode, which vmax_lv_v leaves out
+    assert values["vmax_1v8_v"] == pytest.approx(1.8, abs=1e-6)
+    assert values["vmax_3v3_v"] == pytest.approx(2.5, abs=1e-6)
+    assert values["vmax_5v0_v"] == pytest.approx(4.0, abs=0.02)
+    assert "xdut.xlogic.xin_clk.x1 (pfet_01v8_hvt, cal_logic) vds" in result.stderr
     # gate above 0.5 V: 0.55 + sin > 0.5 for 180 + 2 asin(0.05) degrees
     assert values["conduction_deg"] == pytest.approx(180 + 2 * np.degrees(np.arcsin(0.05)), abs=1.5)
     assert values["gate_peak_v"] == pytest.approx(1.55, abs=0.01)
@@ -158,9 +189,7 @@ def test_end_to_end(run_folder):
 @pytest.mark.parametrize("latched", [BEST - 1, BEST + 1])
 def test_shortfall_when_another_code_is_latched(run_folder, tmp_path, latched):
     folder, names, _, _ = run_folder
-    (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "remit_pa.sp").write_text(TOP)
-    (tmp_path / "cells.spice").write_text(CELLS)
+    write_netlists(tmp_path)
     time, columns = waveforms(names, latched)
     write_raw(str(tmp_path / "pa_cal.raw"), "synthetic pa_cal record", ["time"] + names, [time] + columns)
     result = post(tmp_path)
@@ -172,9 +201,7 @@ def test_shortfall_when_another_code_is_latched(run_folder, tmp_path, latched):
 
 def test_missing_vector_fails(run_folder, tmp_path):
     folder, names, time, columns = run_folder
-    (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "remit_pa.sp").write_text(TOP)
-    (tmp_path / "cells.spice").write_text(CELLS)
+    write_netlists(tmp_path)
     keep = [i for i, name in enumerate(names) if name != "v(xdut.xcore.mid)"]
     write_raw(str(tmp_path / "pa_cal.raw"), "synthetic pa_cal record, one vector short",
               ["time"] + [names[i] for i in keep], [time] + [columns[i] for i in keep])
@@ -185,9 +212,7 @@ def test_missing_vector_fails(run_folder, tmp_path):
 
 def test_unsettled_window_fails(run_folder, tmp_path):
     folder, names, time, columns = run_folder
-    (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "remit_pa.sp").write_text(TOP)
-    (tmp_path / "cells.spice").write_text(CELLS)
+    write_netlists(tmp_path)
     out = list(columns)
     index = names.index("v(rf_out)")
     drift = np.where((time > 200e-9) & (time < 240e-9), 1 + (time - 200e-9) / 40e-9, 1.0)
@@ -203,3 +228,34 @@ def test_missing_environment_fails(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, POST], cwd=tmp_path, env=env, capture_output=True, text=True)
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+def test_unknown_device_type_fails(run_folder, tmp_path):
+    folder, names, time, columns = run_folder
+    write_netlists(tmp_path, CELLS.replace("xmn pb", "xodd vdd pb vss vss sky130_fd_pr__nfet_20v0 w=30 l=0.5\nxmn pb"))
+    write_raw(str(tmp_path / "pa_cal.raw"), "synthetic pa_cal record", ["time"] + names, [time] + columns)
+    result = post(tmp_path)
+    assert result.returncode != 0 and "=" not in result.stdout
+    assert "no operating limit for sky130_fd_pr__nfet_20v0" in result.stderr
+
+
+def test_missing_limit_class_fails(run_folder, tmp_path):
+    folder, names, time, columns = run_folder
+    write_netlists(tmp_path, CELLS.replace("xnbuf vdd trk env vss sky130_fd_pr__nfet_03v3_nvt", "rnbuf vdd env"))
+    write_raw(str(tmp_path / "pa_cal.raw"), "synthetic pa_cal record", ["time"] + names, [time] + columns)
+    result = post(tmp_path)
+    assert result.returncode != 0 and "limit class 3v3" in result.stderr
+
+
+def test_probe_list_covers_the_project():
+    devices = stress_devices(project_netlists(ROOT))
+    classes = measure.by_class(devices)
+    assert sorted(classes) == sorted(measure.CLASS_LIMIT_V)
+    assert any(device.model == "sky130_fd_pr__pfet_01v8_hvt" and device.block == "cal_logic" for device in devices)
+    saved = set()
+    with open(os.path.join(ROOT, "benches", "pa_cal_save.inc")) as handle:
+        for line in handle:
+            if line.lower().startswith(".save"):
+                saved.update(line.lower().split()[1:])
+    missing = [name for name in needed_vectors(devices) if name not in saved]
+    assert not missing, f"benches/pa_cal_save.inc lacks {missing[:4]}; run make saves"

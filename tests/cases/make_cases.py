@@ -15,11 +15,12 @@ PERIODS = 10
 POINTS_PER_PERIOD = 60
 
 
-# a two-device pa_core for the post scripts' tests
+# a three-device pa_core for the post scripts' tests
 CORE_CELL = """
 .subckt pa_core drv_in drv_out sw_gate drain vcas b0 b1 b2 vdd vss
 xsw mid sw_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=201 ps=201
 xcas drain vcas mid vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=201 ps=201
+xrect drv_out drv_out vcas vss sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends
 """
 
