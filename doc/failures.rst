@@ -323,6 +323,47 @@ favours the code already held.
 Fix: cal_fsm holds code 0 for 16 clocks after the synchronised enable and only then steps the
 codes. Enable to done becomes about 503 ns, within the 600 ns that the specification allows.
 
+Static runs ended before the cascode gate settled
+-------------------------------------------------
+
+core_static ran 60 ns, while vcas charges from the drive with a time constant of about 45 ns at
+ss_hot. In a 500 ns run at ss_hot, vcas moved by 149 mV over 20 ns at 50 ns, by 17 mV at 150 ns and
+by 1.9 mV at 250 ns, so the 60 ns record judged mid and the switch's stress on an unsettled
+cascode gate. The new settling check fails the 60 ns deck with vcas_move_mv of 117 mV (ss_hot,
+code 0).
+
+Fix: core_static runs 250 ns, measures over its last ten periods and fails when the per-period
+mean of vcas moves by more than 10 mV over the last 20 ns. The worst move is 1.84 mV (ss_hot,
+code 0, signoff sim, schematic). The offset bench's envelope runs wait in the same way.
+
+Stress judged on two device types
+---------------------------------
+
+The stress figures covered nfet_01v8 and nfet_g5v0d10v5 in four cells. The natives, the lvt
+devices, the pfets, beta_bias and the standard cells of cal_logic were never judged, and the
+netlist walk skipped instances of subcircuits it could not find, so cal_logic's buffers dropped
+out without a message. With the first cut of the StrongARM, the new 1.8 V figure read 2.14 V at tt
+(pa_cal, schematic) on the latch's pfet_01v8_lvt input, whose gate (a preamplifier drain) was
+lifted to 2.09 V by the pair's channel charge.
+
+Fix: every MOS type found in the netlist is judged against its own limit, and a type without one,
+or an instance whose subcircuit is missing, fails the post. The comparator's drains were held at
+the supply by a delayed precharge (see the StrongARM entries below).
+
+Power-up reset without a clock edge
+-----------------------------------
+
+With the supply ramped over 1 µs and rst_n rising with it, the calibration never ran at the cold
+corners. rst_n crossed the logic threshold before the clock buffer's first edge, and cal_fsm in
+the co-simulation was reset only by an edge of rst_n or of the clock while rst_n was low. A rst_n
+that is low from time zero has no edge, so the flops kept their unknown power-up state. The
+Icarus reset test shows it: with rst_n low from time zero, the clock stopped and rst_n released
+before the first edge, the old machine left 102 unknown output bits in 275 samples.
+
+Fix: the flops reset from an active-high copy of rst_n made by an always_comb, which Icarus
+evaluates once at time zero, so a reset that is low from power-up acts as the level-sensitive
+reset of a flop does in silicon. The reset test then counts no unknown output.
+
 Comparator offset against the envelope curvature
 ------------------------------------------------
 

@@ -83,8 +83,7 @@ most 0.46 points of PAE under the best. The comparator decides within its strobe
 but its untrimmed offset (sigma 2.8 mV) is several times the envelope's curvature near the best
 code, so on silicon the latched code would be set partly by mismatch. The worst nfet_01v8 stress,
 1.90 V at ff_cold, is on the comparator's release devices at the strobe. The bank's cascode and
-step figures are in doc/bank_figures.rst and the cascode gate sweep in doc/vcas_sweep.rst, which
-was run before the driver was cascoded and the input match redone. The corner crossings are in
+step figures are in doc/bank_figures.rst and the cascode gate sweep in doc/vcas_sweep.rst. The corner crossings are in
 doc/crossings.rst. The supply must be up for 1000 ns before en rises. Every unmet row is listed
 with its reason in `signoff/pending`, and the design failures met on the way in
 `doc/failures.rst`.
