@@ -63,7 +63,7 @@ crossings: build
 
 # pa_cal at tt and ss_hot with the drive on at enable and 180 ns after it, doc/late_drive.rst
 late_drive: build
-	$(PYTHON) scripts/late_drive.py 4 > build/late_drive.rst
+	$(PYTHON) scripts/late_drive.py --jobs 4 > build/late_drive.rst
 	mv build/late_drive.rst doc/late_drive.rst
 
 # waveforms of a pa_cal run, after make pa_cal

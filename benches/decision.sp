@@ -42,6 +42,22 @@ meas tran out_down when v(cmp)=half fall=1 td=395n
 let trk_over_hold_up_mv = (up_diff - up_hold)*1e3
 let trk_over_hold_down_mv = (down_diff - down_hold)*1e3
 print trk_over_hold_up_mv trk_over_hold_down_mv
+
+* kickback that is not common mode, from just before each strobe to just before the next hold copy
+meas tran after_up_trk find v(trk) at=369.9n
+meas tran after_up_hold find v(hold) at=369.9n
+meas tran after_down_trk find v(trk) at=409.9n
+meas tran after_down_hold find v(hold) at=409.9n
+let kick_up_mv = (after_up_trk - after_up_hold - up_diff + up_hold)*1e3
+let kick_down_mv = (after_down_trk - after_down_hold - down_diff + down_hold)*1e3
+let split = v(trk) - v(hold)
+meas tran split_up_max max split from=360n to=369.9n
+meas tran split_up_min min split from=360n to=369.9n
+meas tran split_down_max max split from=400n to=409.9n
+meas tran split_down_min min split from=400n to=409.9n
+let kick_peak_mv = max(max(abs(split_up_max - up_diff + up_hold), abs(split_up_min - up_diff + up_hold)), max(abs(split_down_max - down_diff + down_hold), abs(split_down_min - down_diff + down_hold)))*1e3
+print kick_up_mv kick_down_mv kick_peak_mv
+
 * both steps must be seen the right way round, or the timing means nothing
 if trk_over_hold_up_mv > 0.3 and trk_over_hold_down_mv < -0.3
   let decision_ns = max(out_up - strobe_up, out_down - strobe_down)*1e9

@@ -5,9 +5,12 @@ pa_cal: whole amplifier, calibration at enable, then the latched code
 
 * supply and 50 ohm ports
 vdd vdd 0 {vdd}
-* 0 dBm available, switched on over 2 ns after drive_delay
+* 0 dBm available, switched on over 2 ns after drive_delay, which a source carries so that
+* signoff sim can set it (make late_drive)
+vdelay delay 0 {drive_delay}
+rdelay delay 0 1meg
 vin src 0 dc 0
-bin src_on src v={0.632*sin(6.283185307*freq*time)*min(1, max(0, time - drive_delay)/2n)}
+bin src_on src v={0.632*sin(6.283185307*freq*time)*min(1, max(0, time - v(delay))/2n)}
 rs src_on rf_in 50
 rl rf_out 0 50
 

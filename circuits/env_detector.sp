@@ -62,7 +62,7 @@ xnhinv hold_enb hold_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1
 * switch has a half-size dummy driven the other way against its channel charge.
 xntrk env trk_rst trk vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.3 ps=24.6 $ native, on at 0.8 v from a 1.4 v gate
 xndtrk trk trk_rstb trk vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-xctrk trk vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pf, holds the preamplifier's common-mode kick to about 0.4 v
+xctrk trk vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pf, holds the preamplifier's common-mode kick to about 0.3 v at tt
 xnhold env hold_en hold vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.3 ps=24.6
 xndhold hold hold_enb hold vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ equal to ctrk

@@ -226,3 +226,129 @@ pa_cal, core_static, offset and decision on the schematic.
      - Native rectifier only, and a 1000 µm cascode because vcas reaches only 2.2 V at ss_hot.
        pout_cal is 8.56 dBm and pae_cal 21.9% there.
      - pout_cal and pae_cal at ss_hot
+
+Findings on the class E and calibration landing
+-----------------------------------------------
+
+V1 to V8 and E1 to E5 are the findings of the Design review of the plan (Review of the class E
+and calibration landing). V1 to V8 were raised against the landed netlists and pa_cal records,
+and E1 to E5 against the revised plan by hand calculation. The fixes below were built and run
+here. Figures are from ``signoff sim`` runs on the schematic, named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The cell strongarm held a double-tail latch, whose second stage holds its outputs low
+       through release devices, and not the StrongARM latch that the specification names.
+     - serious
+     - The comparator is a StrongARM latch (pfet_01v8_lvt input pair and clocked tail, a
+       cross-coupled inverter pair, reset devices on both outputs and both internal nodes)
+       behind the clocked 250 µm² nfet_01v8_lvt integrator, whose precharge lets go after the
+       tail. It decides in 1.78 ns at tt and 4.17 ns at ss_cold, and keeps every node within
+       0.09 V of the rails in pa_cal at tt and ff_cold. Its offset over the 30 samples is -2.56
+       to +1.99 mV (sigma 1.25 mV), 8.3 times the curvature at worst.
+     - decision_in_strobe at every corner and at the crossings (decision); cal_code at every
+       corner; the offset bench (offset row, listed)
+   * - V2
+     - Stress was judged on nfet_01v8 and nfet_g5v0d10v5 in four cells. The comparator's
+       integrating nodes reached 1.90 V on a 1.6 V supply at ff_cold, and the lvt, native, pfet
+       and standard-cell devices and beta_bias were not judged.
+     - serious
+     - Every MOS type found in the netlist is judged against its own limit from the SkyWater
+       SKY130 device details (1.95 V for the 1.8 V devices, 3.3 V for nfet_03v3_nvt, 5.5 V for
+       nfet_g5v0d10v5 and nfet_05v0_nvt), and a type without a limit fails the post. pa_cal
+       prints one figure a limit class, each with its own row at every corner. At ff_cold the 1.8 V class reads 1.84 V, on the code2 output buffer of the logic, and the
+       comparator's nodes stay within 0.09 V of the rails.
+     - stress_1v8, stress_3v3 and stress_5v0 at every corner (pa_cal); stress_lv and stress_hv
+       unchanged; core_static prints the same classes
+   * - V3
+     - core_static ran 60 ns while vcas charges for about 150 ns, so the drawn core's locked
+       stress rows would have judged an unsettled mid. The offset bench's envelope runs lasted
+       45 ns from a cold start.
+     - serious
+     - core_static runs 250 ns and fails when vcas moves by more than 10 mV over its last 20 ns.
+       The worst move is 1.84 mV (ss_hot, code 0). The offset bench's envelope run holds code 0 for 200 ns and then steps the codes
+       every 50 ns, and vcas moves by 0.35 to 0.73 mV before each reading.
+     - core_static at every corner (vcas_move_mv); the offset bench; ``make crossings``
+   * - V4
+     - PAE spans 0.7 to 1.9 points over the eight codes, so pae_gap holds for any latched code.
+     - serious
+     - cal_code judges the latched code against the envelope that the comparator saw, and
+       chain_error judges the detector's own error between two copies of one envelope. A
+       planted fault aimed at the calibration must be caught by cal_code, chain_error or the
+       logic's bench.
+     - cal_code and chain_error at every corner
+   * - V5
+     - PAE at tt is 24.8% against the 35% budget, with 35% drain efficiency and 18% of the
+       supply in the driver.
+     - serious for the stretch row
+     - Left until the specification is built, as the next step for PAE.
+     - class_e_peak (listed) and the stretch rows, printed by pa_cal
+   * - V6
+     - benches/cal_logic.sp was run by nothing, doc/vcas_sweep.rst predated the driver's
+       cascode, and ``make pa_cal`` ended in a make error without saying why.
+     - minor
+     - The logic bench was removed, because fsm_sim tests the logic and pa_cal runs it in the
+       co-simulation. The sweep was rerun on the current circuit, and the README says what the
+       exit status of ``make pa_cal`` means.
+     - ``make vcas_sweep`` (doc/vcas_sweep.rst); the README
+   * - V7
+     - cal_fsm in the co-simulation was reset only by an edge, so a rst_n that rises with a slow
+       supply before the clock's first edge left every output unknown.
+     - serious
+     - The flops reset from an always_comb copy of rst_n, which acts at time zero. The reset
+       test holds rst_n low from time zero with the clock stopped and releases it before the
+       first edge. The old machine left 102 unknown output bits in 275 samples, and the new one
+       none.
+     - fsm_reset (fsm_sim)
+   * - V8
+     - scripts/crossings.py compared each figure with the rows itself, beside signoff's own
+       verdict.
+     - minor
+     - The crossings configuration includes the project's configuration, so every row is judged
+       by ``signoff sim`` at each crossing, and doc/crossings.rst quotes those verdicts.
+     - ``make crossings`` (doc/crossings.rst)
+   * - E1
+     - A 500 ns pa_cal would end before done (about 503 ns after en).
+     - minor
+     - pa_cal runs 700 ns, and its post fails when done never rises.
+     - pa_cal's post
+   * - E2
+     - trk and hold are copies of one buffer at different ages, so settling, droop, the hold
+       switch's pedestal and kickback that is not common mode set a difference of their own.
+     - serious
+     - A bench holds one unchanging 8 dBm envelope through two windows from empty capacitors
+       and prints trk minus hold at the second strobe. It reads 0.05 mV at ff_cold to 0.56 mV
+       at ss_cold, under the 1 mV row, so the two-capacitor fix was not needed. The run is
+       harsher than the calibration, in which hold takes a first copy in the last clock of the
+       wait.
+     - chain_error at every corner
+   * - E3
+     - A pfet_01v8 or nfet_01v8 switch is under threshold for trk at 0.8 V at ss_cold.
+     - serious against the plan's wording
+     - The track and hold switches are nfet_03v3_nvt natives.
+     - cal_code at ss_cold; stress_3v3; the crossings
+   * - E4
+     - A clocked integrator draws its gate charge from hold alone if trk hangs on the follower.
+     - serious against the plan's wording
+     - trk is a sampled bare capacitor like hold, and the StrongARM sits behind the
+       preamplifier, so the kickback stays common mode. The net move of trk minus hold from a
+       strobe to the next hold copy is 2 µV or less at every corner and crossing (decision).
+     - chain_error; decision; cal_code
+   * - E5
+     - If the drive arrives with the first window, vcas still climbs through the early windows
+       and favours a late code.
+     - serious for a sequence that must be ruled out
+     - The drive must be present when en rises. pa_cal with the drive starting 180 ns after en
+       is recorded in doc/late_drive.rst. In those runs the late drive latched the same code as the
+       normal run at tt and ss_hot and both band edges, so PAE was unchanged, although the
+       envelope grew by 11 to 23 mV from code 0 to code 1 and trk peaked one code above the
+       latched one in three of the four runs.
+     - ``make late_drive`` (doc/late_drive.rst)

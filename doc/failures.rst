@@ -364,6 +364,35 @@ Fix: the flops reset from an active-high copy of rst_n made by an always_comb, w
 evaluates once at time zero, so a reset that is low from power-up acts as the level-sensitive
 reset of a flop does in silicon. The reset test then counts no unknown output.
 
+StrongARM latch: preamplifier drains over the supply
+---------------------------------------------------
+
+With the double-tail replaced by a PMOS-input StrongARM behind the clocked integrator, the pair's
+channel charge, which the model draws partly from the drains as the tail pulls the source down,
+lifted the integrating nodes to 2.09 V on a 1.5 V supply when the precharge let go with the tail
+(scratch deck of the comparator alone, tt). A delayed release with the 8 µm tail gave 1.71 V at tt
+and 1.85 V at ff_cold, and a slowly ramped tail gate held the drains but decided in 5.1 ns at
+ss_cold.
+
+Fix: the precharge devices let go a few hundred ps after the tail, through an inverter loaded by
+a 25 µm² MIM, so the channel charge comes from vdd. In pa_cal at tt the losing drain still rose to
+1.66 V on 1.5 V at the first strobe, where hold was still empty and 0.25 V under trk, because the
+weak side's channel keeps forming after the release. The tail went from 4 to 6 µm and the
+precharge devices from 24 to 48 µm, which gave 1.62 V and raised the offset sigma from 0.99 to
+1.25 mV (offset bench, same seeds). cal_fsm now also copies the envelope to hold in the last
+clock of its wait, so the first strobe never compares against an empty hold.
+
+StrongARM latch: reset and latch nodes under ground
+---------------------------------------------------
+
+The nand latch's stack nodes reached -0.20 V in pa_cal at tt, because they float while both gates
+are low and the falling gates pull them down. The latch's internal nodes reached -0.15 V at
+ff_cold through clkb's coupling in the reset devices and the input pfets' gate-drain overlap.
+
+Fix: a 9 µm² MIM on each stack node and a small one on outb, reset devices of the least width and
+a 2 fF wire load on each internal node. They then stay within 0.1 V of ground (-0.05 to -0.09 V
+in pa_cal at tt, scratch deck at ff_cold).
+
 Comparator offset against the envelope curvature
 ------------------------------------------------
 
@@ -393,7 +422,16 @@ stated:
    release devices to 0.9 to 3.3 mV with them. Over the 30 samples the offset is -6.7 to +5.6 mV
    (sigma 2.8 mV), and the worst sample is 18 times the curvature (signoff run, offset).
 
-The strong tail leaves the pair in strong inversion while it integrates, so the preamplifier's
-gain is low and the latch's and cascodes' mismatch is not divided down. A weak tail gives the
-gain but not the speed at ss_cold, where the kickback leaves the pair near its threshold. The
-row stays listed with the figure of attempt 5.
+6. The StrongARM latch with a pfet_01v8_lvt pair (W 16, L 0.5 µm) behind the same clocked
+   integrator, with a 6 µm tail and 48 µm precharge devices. The envelope runs now wait for vcas
+   (0.35 to 0.73 mV of move over the last 20 ns), and the curvature reads 0.29 to 0.34 mV. Over
+   the 30 samples the offset is -2.56 to +1.99 mV (sigma 1.25 mV), and the worst sample is 8.3
+   times the curvature (signoff sim, offset, tt). With a 4 µm tail and 24 µm precharge devices it
+   was -1.81 to +1.60 mV (sigma 0.99 mV, 5.9 times), but that precharge let the drains over the
+   supply (see above).
+
+The integrator's strong tail leaves the pair in strong inversion while it integrates, so its gain
+is low and the latch's mismatch is divided down only a few times. A weak tail gives the gain but
+not the speed at ss_cold, where the kickback leaves the pair near its threshold. The row stays
+listed with the figure of attempt 6, and the three most telling attempts (1, 5 and 6) are
+recorded in doc/attempts.

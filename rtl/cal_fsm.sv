@@ -77,6 +77,13 @@ module cal_fsm (
                 code       <= 3'd0;
             end else if (waiting) begin
                 wait_count <= wait_count + 4'd1;
+
+                // Hold copies code 0's envelope in the last clock of the wait, so the first
+                // strobe never sees an empty hold. A difference of a few hundred mV there
+                // drove the comparator's losing drain over the supply.
+                if (wait_count == WAIT_LAST - 4'd1)
+                    hold_en <= 1'b1;
+
                 if (wait_count == WAIT_LAST) begin
                     waiting     <= 1'b0;
                     running     <= 1'b1;

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """pa_cal with the drive on at enable and 180 ns after it, at tt and ss_hot, as reStructuredText."""
+import argparse
 import glob
 import os
 import re
@@ -20,18 +21,20 @@ CODES = 8
 AFTER_DONE = 20e-9
 
 
-def simulate(corner, jobs):
+def simulate(corner, jobs, read_only):
     vdd, temp = CORNERS[corner]
     out = f"{OUT}/{corner}"
     command = ["signoff", "sim", "signoff/remit.toml", "pa_cal", "--corner", corner, "-j", str(jobs),
                "--out", out, "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
                "--at", "drive_delay=" + ",".join(f"{delay:g}" for delay in DELAYS)]
     # signoff sim exits non-zero while a row misses, which a late drive may well do
-    result = subprocess.run(command, capture_output=True, text=True)
+    printed = ""
+    if not read_only:
+        result = subprocess.run(command, capture_output=True, text=True)
+        printed = result.stdout + result.stderr
     folders = sorted(glob.glob(f"{out}/spec/pa_cal/{corner}*"))
     if len(folders) != 2 * len(DELAYS):
-        sys.exit(f"late_drive: expected {2 * len(DELAYS)} runs at {corner}, found {len(folders)}\n"
-                 f"{result.stdout}{result.stderr}")
+        sys.exit(f"late_drive: expected {2 * len(DELAYS)} runs at {corner}, found {len(folders)}\n{printed}")
     return folders, vdd
 
 
@@ -67,10 +70,14 @@ def latched(folder, vdd):
 
 
 def main():
-    jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=4, help="pa_cal runs at once, one core each")
+    parser.add_argument("--read-only", action="store_true",
+                        help=f"read the records already under {OUT} instead of simulating")
+    arguments = parser.parse_args()
     rows = []
     for corner in CORNERS:
-        folders, vdd = simulate(corner, jobs)
+        folders, vdd = simulate(corner, arguments.jobs, arguments.read_only)
         for folder in folders:
             try:
                 result = latched(folder, vdd)
@@ -96,7 +103,16 @@ def main():
              "from each code's strobe to the next are read from each run's record.", "",
              rule, "  ".join(h.ljust(w) for h, w in zip(head, widths)).rstrip(), rule]
     lines += ["  ".join(v.ljust(w) for v, w in zip(row, widths)).rstrip() for row in rows]
-    lines += [rule]
+    lines += [rule, ""]
+
+    # each late run against the normal run at the same corner and band edge
+    for row in rows:
+        if row[2] == "0":
+            continue
+        normal = next(other for other in rows if other[:2] == row[:2] and other[2] == "0")
+        same = "the same code as" if row[3] == normal[3] else f"code {row[3]} against code {normal[3]} in"
+        lines.append(f"- {row[0]} at {row[1]} GHz: the late drive latched {same} the normal run, with "
+                     f"{row[6]}% PAE against {normal[6]}%, and trk was largest at code {row[4]}.")
     print("\n".join(lines))
 
 

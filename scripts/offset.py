@@ -14,13 +14,16 @@ import measure  # noqa: E402
 
 CLOCK_PERIOD = 10e-9
 CLOCK_DELAY = 5e-9
-RAMP_TIME = 3e-6
-RAMP_SPAN = 24e-3
+RAMP_TIME = 1.5e-6
+RAMP_SPAN = 12e-3
 CODES = 8
 RF_FREQ = 2.44e9
 RF_SOURCE_AMP = 0.632  # open-circuit amplitude for 0 dBm into 50 ohm
-SETTLE_TIME = 25e-9
-TRACK_TIME = 20e-9
+FIRST_HOLD = 200e-9
+CODE_HOLD = 50e-9
+READ_TIME = 10e-9
+VCAS_WINDOW = 20e-9
+VCAS_MOVE_LIMIT = 10e-3
 
 
 class BenchError(Exception):
@@ -103,20 +106,35 @@ wrdata ramp.txt diff v(out)
 """
 
 
+def code_steps(vdd):
+    """PWL points for the three bank bits, code 0 for the first hold and then each code in turn."""
+    starts = [0.0] + [FIRST_HOLD + CODE_HOLD * (k - 1) for k in range(1, CODES)]
+    bits = []
+    for bit in range(3):
+        points = []
+        for code, start in enumerate(starts):
+            level = vdd * ((code >> bit) & 1)
+            if code == 0:
+                points.append(f"0 {level}")
+            else:
+                points.append(f"{start:.6g} {points[-1].split()[1]}")
+                points.append(f"{start + 100e-12:.6g} {level}")
+        bits.append(" ".join(points))
+    readings = [start + (FIRST_HOLD if code == 0 else CODE_HOLD) for code, start in enumerate(starts)]
+    return bits, readings
+
+
 def envelope_deck(header, netlist, vdd):
-    stop = SETTLE_TIME + TRACK_TIME
-    return f"""envelope at trk for each bank code
+    bits, readings = code_steps(vdd)
+    stop = readings[-1]
+    return f"""envelope at trk for each bank code, stepped as the calibration does
 .include {header}
 .include {netlist}
-.param code=0
-.param bit0={{{vdd}*(code-2*floor(code/2))}}
-.param bit1={{{vdd}*(floor(code/2)-2*floor(code/4))}}
-.param bit2={{{vdd}*floor(code/4)}}
 
 vdd vdd 0 {vdd}
-vb0 b0 0 {{bit0}}
-vb1 b1 0 {{bit1}}
-vb2 b2 0 {{bit2}}
+vb0 b0 0 pwl({bits[0]})
+vb1 b1 0 pwl({bits[1]})
+vb2 b2 0 pwl({bits[2]})
 
 * 0 dbm source with a 200 ps ramp-in
 brf rfs 0 v={RF_SOURCE_AMP}*sin(6.283185307*{RF_FREQ}*time)*min(1, time/200p)
@@ -126,8 +144,7 @@ rload rf_out 0 50
 xpas rf_in drv_in drv_out sw_gate drain rf_out vcas vdrv vsw vdd 0 pa_passives
 xcore drv_in drv_out sw_gate drain vcas b0 b1 b2 vdd 0 pa_core
 xbias vdrv vsw vdet idet vdd 0 beta_bias
-* trk follows the detector from the end of the settling time
-vrst trk_rst 0 pwl(0 0 {SETTLE_TIME} 0 {SETTLE_TIME + 100e-12} {vdd})
+vrst trk_rst 0 {vdd}
 vhen hold_en 0 0
 xdet rf_out vdet idet trk_rst hold_en trk hold vdd 0 env_detector
 * the comparator, idle in reset, loads trk and hold as in the amplifier
@@ -136,32 +153,47 @@ xcmp trk hold cmpclk cmpout vdd 0 strongarm
 
 .control
 set num_threads=1
-save v(trk)
-foreach k 0 1 2 3 4 5 6 7
-  alterparam code=$k
-  reset
-  tran 5p {stop} 0 10p
-  meas tran env find v(trk) at={stop - 20e-12}
-  echo "envelope $k $&env" >> envelope.txt
-  destroy all
-end
+save v(trk) v(vcas)
+tran 5p {stop} 0 10p
+wrdata envelope.txt v(trk) v(vcas)
 .endc
 .end
-"""
+""", readings
 
 
-def read_envelope(folder):
+def vcas_move(time, vcas, reading):
+    """Largest move of vcas, averaged over one carrier period, in the window before a reading."""
+    period = 1 / RF_FREQ
+    steps = 64
+    grid = np.linspace(reading - VCAS_WINDOW - period, reading, int(round((VCAS_WINDOW + period) / period * steps)) + 1)
+    resampled = np.interp(grid, time, vcas)
+    kernel = np.ones(steps) / steps
+    mean = np.convolve(resampled, kernel, mode="valid")
+    return float(np.max(mean) - np.min(mean))
+
+
+def read_envelope(folder, readings):
     path = folder / "envelope.txt"
     if not path.exists():
-        raise BenchError("envelope runs wrote nothing")
-    values = {}
-    for line in path.read_text().splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[0] == "envelope":
-            values[int(parts[1])] = float(parts[2])
-    if sorted(values) != list(range(CODES)):
-        raise BenchError(f"envelope missing for codes {sorted(set(range(CODES)) - set(values))}")
-    return [values[k] for k in range(CODES)]
+        raise BenchError("envelope run wrote nothing")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 4:
+        raise BenchError("envelope data is garbled")
+    time, trk, vcas = data[:, 0], data[:, 1], data[:, 3]
+    if time[-1] < readings[-1] - 1e-12:
+        raise BenchError(f"envelope run stopped at {time[-1] * 1e9:.1f} ns")
+
+    # trk over the last whole carrier periods before each reading
+    periods = np.floor(READ_TIME * RF_FREQ) / RF_FREQ
+    envelope = []
+    moves = []
+    for reading in readings:
+        inside = (time >= reading - periods) & (time <= reading)
+        if np.count_nonzero(inside) < 10:
+            raise BenchError(f"too few points before {reading * 1e9:.1f} ns")
+        envelope.append(float(np.trapezoid(trk[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
+        moves.append(vcas_move(time, vcas, reading))
+    return envelope, max(moves)
 
 
 def main():
@@ -178,8 +210,13 @@ def main():
     envelope_file = folder / "envelope.txt"
     if envelope_file.exists():
         envelope_file.unlink()
-    run_ngspice(envelope_deck(header, netlist, vdd), "offset_envelope")
-    envelope = read_envelope(folder)
+    deck, readings = envelope_deck(header, netlist, vdd)
+    run_ngspice(deck, "offset_envelope")
+    envelope, largest_move = read_envelope(folder, readings)
+    print(f"vcas_move_mv = {largest_move * 1e3:.3f}")
+    if largest_move > VCAS_MOVE_LIMIT:
+        raise BenchError(f"vcas still moves by {largest_move * 1e3:.1f} mV in the last "
+                         f"{VCAS_WINDOW * 1e9:.0f} ns before a reading")
     best, _ = measure.best(envelope)
     curvature = measure.curvature(envelope, best)
     if curvature <= 0:

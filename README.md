@@ -14,8 +14,9 @@ class E carries the peak current. The drain feeds a class E load network to 50 o
 bank at the drain trims its shunt capacitance. At enable, a state machine waits 16 clocks for the
 cascode gate to charge from the drive, then steps the bank through its eight codes. A peak-to-peak
 envelope detector samples each code's envelope on trk and copies the best so far to hold, a
-double-tail comparator with an nmos preamplifier compares them once a code, and the code with the
-largest envelope is latched.
+StrongARM latch behind a clocked nmos integrator compares them once a code, and the code with the
+largest envelope is latched. hold takes a first copy in the last clock of the wait, so the first
+comparison never starts from an empty capacitor.
 
 ```
 rf_in ─ Csh/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
@@ -31,7 +32,7 @@ rf_in ─ Csh/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
 | pa_core | circuits/pa_core.sp | driver, switch, cascode, cascode gate rectifier, clamp and bleed, 3-bit bank of seven units |
 | pa_passives | circuits/pa_passives.sp | input match, driver tank, gate return, load network, decoupling |
 | env_detector | circuits/env_detector.sp | filtered tap, trough clamp and source-follower peak detector (peak to peak), buffer, sampled track and hold |
-| strongarm | circuits/strongarm.sp | double-tail comparator, 250 µm² nfet_01v8_lvt preamplifier pair ahead of the latch, set-reset latch |
+| strongarm | circuits/strongarm.sp | StrongARM latch with a pfet_01v8_lvt input pair behind a clocked integrator (250 µm² nfet_01v8_lvt pair) whose precharge lets go after the tail, set-reset latch |
 | beta_bias | circuits/beta_bias.sp | beta-multiplier reference with start-up, replicas for vsw, vdrv and vdet, detector sink bias |
 | remit_pa | circuits/remit_pa.sp | top level with the logic interface (circuits/cal_logic.sp) |
 | cal_fsm | rtl/cal_fsm.sv | calibration state machine, run in ngspice through d_cosim and Icarus |
@@ -53,20 +54,24 @@ ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz. No figure comes from an extra
 |---|---|---|---|---|
 | output power after calibration | 9.78 to 9.82 dBm | 8.56 dBm (ss_hot) | 8 dBm min | pa_cal |
 | PAE after calibration | 24.6 to 24.8% | 21.8% (ss_hot) | 20% min | pa_cal |
-| calibrated PAE under the best static code | 0.05 to 0.12 points | 0.46 points (ss_cold) | 3 points max | pa_cal |
-| calibrated code, best static PAE code | 2 to 3, 4 | 0 to 3, 2 to 4 | best code 1 from either end | pa_cal |
+| calibrated PAE under the best static code | 0.06 to 0.13 points | 0.46 points (ss_cold) | 3 points max | pa_cal |
+| calibrated code, best static PAE code | 2 to 3, 4 to 5 | 0 to 3, 2 to 5 | best code 1 from either end | pa_cal |
 | latched envelope under the largest seen | 0 mV | 0.22 mV (ss_cold) | 1 mV max | pa_cal |
 | enable to done | 502.7 ns | 502.9 ns (ss_cold) | 600 ns max | pa_cal |
 | total supply power | 34.7 mW | 41.5 mW (ff_cold) | 75 mW max at tt | pa_cal |
-| nfet_01v8 stress | 1.74 V | 1.90 V (ff_cold, comparator) | 1.95 V max | pa_cal |
+| nfet_01v8 stress | 1.59 V | 1.70 V (ff_cold) | 1.95 V max | pa_cal |
 | nfet_g5v0d10v5 stress | 3.19 V | 3.38 V (ff_cold) | 5.5 V max | pa_cal |
+| stress of every 1.8 V device (nfet_01v8, lvt, pfet_01v8, lvt, hvt) | 1.72 V | 1.84 V (ff_cold, the logic's code2 buffer) | 1.95 V max | pa_cal |
+| nfet_03v3_nvt stress | 1.04 V | 1.23 V (ff_cold) | 3.3 V max | pa_cal |
+| nfet_g5v0d10v5 and nfet_05v0_nvt stress | 3.19 V | 3.38 V (ff_cold) | 5.5 V max | pa_cal |
 | switch conduction angle | 171° | 174° (ss_hot) | under 180° | pa_cal |
-| switch gate peak and floor, per period | 1.51 to 1.53 V, -0.15 to -0.16 V | 1.58 V, -0.16 V (ff_cold) | | pa_cal |
+| switch gate peak and floor, per period | 1.51 to 1.53 V, -0.15 to -0.16 V | 1.64 V (ss_cold), -0.17 V (ss_hot) | | pa_cal |
 | drain peak over vdd at the calibrated code | 2.18 to 2.26 | | 2.7 min, not met | pa_cal |
 | drain at switch turn-on over vdd, drain while conducting | 1.04 to 1.09, 0.52 V | | | pa_cal |
 | power delivered into rf_in | 0.98 mW | 0.95 mW (ss_hot) | | pa_cal |
-| comparator decision for 1 mV at an 8 dBm output | 1.6 ns | 3.6 ns (ss_cold) | 4.8 ns max | decision |
-| comparator offset over envelope curvature | 18 at worst (offset -6.7 to +5.6 mV, curvature 0.36 to 0.39 mV), not met | | 1 max | offset |
+| comparator decision for 1 mV at an 8 dBm output | 1.78 ns | 4.17 ns (ss_cold) | 4.8 ns max | decision |
+| comparator offset over envelope curvature | 8.3 at worst (offset -2.56 to +1.99 mV, curvature 0.29 to 0.34 mV), not met | | 1 max | offset |
+| trk minus hold for one envelope held through two windows, from empty capacitors | 0.38 mV | 0.56 mV (ss_cold) | 1 mV max | chain_error |
 | supply to reference and bias settled | | 886 ns (ss_cold) | 1000 ns max | bias_start |
 | output after a kick, no drive | | 1.0 µV | 3 mV max | quiet |
 | output 50 to 80 ns after a 60 ns drive is removed | | 2.7 µV | 3 mV max | drive_cut |
@@ -79,10 +84,13 @@ The gate swings as a lobe on a floor near -0.15 V around vsw (0.63 V at tt) and 
 vdd rather than the class E figure of about 3, because the drain takes on mid's capacitance once
 it falls to mid's level. The detector reads the envelope peak to peak behind a two-pole tap, and
 its envelope peaks within one or two codes of the best static PAE, so the calibrated code is at
-most 0.46 points of PAE under the best. The comparator decides within its strobe at every corner,
-but its untrimmed offset (sigma 2.8 mV) is several times the envelope's curvature near the best
-code, so on silicon the latched code would be set partly by mismatch. The worst nfet_01v8 stress,
-1.90 V at ff_cold, is on the comparator's release devices at the strobe. The bank's cascode and
+most 0.46 points of PAE under the best. The comparator decides within its strobe at every corner
+and keeps its nodes within 0.09 V of the rails, but its untrimmed offset (sigma 1.25 mV) is several
+times the envelope's curvature near the best code, so on silicon the latched code would be set
+partly by mismatch. Every MOS device is judged against the limit of its own type, and the worst
+1.8 V stress, 1.84 V at ff_cold, is on the logic's code2 output buffer. The drive must be present
+when en rises. With the drive started 180 ns after en, the runs at tt and ss_hot latched the same
+codes as with the drive on at en (doc/late_drive.rst). The bank's cascode and
 step figures are in doc/bank_figures.rst and the cascode gate sweep in doc/vcas_sweep.rst. The corner crossings are in
 doc/crossings.rst. The supply must be up for 1000 ns before en rises. Every unmet row is listed
 with its reason in `signoff/pending`, and the design failures met on the way in
@@ -110,8 +118,9 @@ targets: `make bank` (cascode and bank figures at every corner, doc/bank_figures
 `make ss_cold` (pa_cal at ss_cold), `make network` (rewrites the load network of pa_passives),
 `make saves` (probe list of pa_cal), `make plots` (the waveform plot from a pa_cal run),
 `make vcas_sweep` (output power, PAE and stress against a forced cascode gate, doc/vcas_sweep.rst),
-`make crossings` (each block's shortest bench at the corner crossings that CI leaves out,
-doc/crossings.rst).
+`make crossings` (each block's shortest bench at the corner crossings that CI leaves out, with
+signoff's verdict on every row, doc/crossings.rst), `make late_drive` (pa_cal at tt and ss_hot with
+the drive on at enable and 180 ns after it, doc/late_drive.rst).
 
 The project needs `signoff`, the project's sign-off tool. Its last line is its verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
