@@ -68,7 +68,8 @@ Findings on the plan
    * - R8
      - The offset row cost 61 to 163 CPU-min.
      - serious
-     - One ramp deck and one deck of eight static runs a sample, about 35 CPU-s.
+     - One ramp deck and one envelope run that steps the eight codes once vcas has settled, a
+       sample, about 56 CPU-s with every core of an 8-core machine busy.
      - CPU time of the offset bench, in the README
    * - R9
      - Bank steps ignored the switches' off capacitance, and code 7's Q was 6.4.
@@ -252,8 +253,8 @@ here. Figures are from ``signoff sim`` runs on the schematic, named in the last 
        cross-coupled inverter pair, reset devices on both outputs and both internal nodes)
        behind the clocked 250 µm² nfet_01v8_lvt integrator, whose precharge lets go after the
        tail. It decides in 1.78 ns at tt and 4.17 ns at ss_cold, and keeps every node within
-       0.09 V of the rails in pa_cal at tt and ff_cold. Its offset over the 30 samples is -2.56
-       to +1.99 mV (sigma 1.25 mV), 8.3 times the curvature at worst.
+       0.09 V of the rails in pa_cal at tt and ff_cold. Its offset over the 30 samples is -2.62
+       to +2.01 mV (sigma 1.26 mV), 8.4 times the curvature at worst.
      - decision_in_strobe at every corner and at the crossings (decision); cal_code at every
        corner; the offset bench (offset row, listed)
    * - V2
@@ -275,7 +276,7 @@ here. Figures are from ``signoff sim`` runs on the schematic, named in the last 
      - serious
      - core_static runs 250 ns and fails when vcas moves by more than 10 mV over its last 20 ns.
        The worst move is 1.84 mV (ss_hot, code 0). The offset bench's envelope run holds code 0 for 200 ns and then steps the codes
-       every 50 ns, and vcas moves by 0.35 to 0.73 mV before each reading.
+       every 40 ns, and vcas moves by 0.40 to 0.77 mV before each reading.
      - core_static at every corner (vcas_move_mv); the offset bench; ``make crossings``
    * - V4
      - PAE spans 0.7 to 1.9 points over the eight codes, so pae_gap holds for any latched code.

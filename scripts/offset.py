@@ -14,13 +14,13 @@ import measure  # noqa: E402
 
 CLOCK_PERIOD = 10e-9
 CLOCK_DELAY = 5e-9
-RAMP_TIME = 1.5e-6
+RAMP_TIME = 1.0e-6
 RAMP_SPAN = 12e-3
 CODES = 8
 RF_FREQ = 2.44e9
 RF_SOURCE_AMP = 0.632  # open-circuit amplitude for 0 dBm into 50 ohm
 FIRST_HOLD = 200e-9
-CODE_HOLD = 50e-9
+CODE_HOLD = 40e-9
 READ_TIME = 10e-9
 VCAS_WINDOW = 20e-9
 VCAS_MOVE_LIMIT = 10e-3
@@ -150,6 +150,8 @@ xdet rf_out vdet idet trk_rst hold_en trk hold vdd 0 env_detector
 * the comparator, idle in reset, loads trk and hold as in the amplifier
 vcmpclk cmpclk 0 0
 xcmp trk hold cmpclk cmpout vdd 0 strongarm
+
+.options klu
 
 .control
 set num_threads=1

@@ -70,7 +70,7 @@ ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz. No figure comes from an extra
 | drain at switch turn-on over vdd, drain while conducting | 1.04 to 1.09, 0.52 V | | | pa_cal |
 | power delivered into rf_in | 0.98 mW | 0.95 mW (ss_hot) | | pa_cal |
 | comparator decision for 1 mV at an 8 dBm output | 1.78 ns | 4.17 ns (ss_cold) | 4.8 ns max | decision |
-| comparator offset over envelope curvature | 8.3 at worst (offset -2.56 to +1.99 mV, curvature 0.29 to 0.34 mV), not met | | 1 max | offset |
+| comparator offset over envelope curvature | 8.4 at worst (offset -2.62 to +2.01 mV, curvature 0.29 to 0.33 mV), not met | | 1 max | offset |
 | trk minus hold for one envelope held through two windows, from empty capacitors | 0.38 mV | 0.56 mV (ss_cold) | 1 mV max | chain_error |
 | supply to reference and bias settled | | 886 ns (ss_cold) | 1000 ns max | bias_start |
 | output after a kick, no drive | | 1.0 µV | 3 mV max | quiet |
@@ -85,7 +85,7 @@ vdd rather than the class E figure of about 3, because the drain takes on mid's 
 it falls to mid's level. The detector reads the envelope peak to peak behind a two-pole tap, and
 its envelope peaks within one or two codes of the best static PAE, so the calibrated code is at
 most 0.46 points of PAE under the best. The comparator decides within its strobe at every corner
-and keeps its nodes within 0.09 V of the rails, but its untrimmed offset (sigma 1.25 mV) is several
+and keeps its nodes within 0.09 V of the rails, but its untrimmed offset (sigma 1.26 mV) is several
 times the envelope's curvature near the best code, so on silicon the latched code would be set
 partly by mismatch. Every MOS device is judged against the limit of its own type, and the worst
 1.8 V stress, 1.84 V at ff_cold, is on the logic's code2 output buffer. The drive must be present
