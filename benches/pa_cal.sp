@@ -24,7 +24,8 @@ ren en_src en 50
 
 xdut rf_in rf_out clk rst_n en done code0 code1 code2 vdd 0 remit_pa
 
-* klu solves the whole circuit about 10% faster than the default solver, with the same figures
+* klu solves the whole circuit about 10% faster than the default solver, and moved PAE by
+* under 0.03 points at tt
 .options method=gear interp klu
 .tran 4p 700n 0 4p
 
