@@ -75,8 +75,8 @@ ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz. No figure comes from an extra
 | supply to reference and bias settled | | 886 ns (ss_cold) | 1000 ns max | bias_start |
 | output after a kick, no drive | | 1.0 µV | 3 mV max | quiet |
 | output 50 to 80 ns after a 60 ns drive is removed | | 2.7 µV | 3 mV max | drive_cut |
-| output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C | | 8.35 dBm, 1.85 V | 8 dBm min, 1.95 V max | pa_cal |
-| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 6.4 mV (calibrated PAE 0.23 points under the best) | | 10 mV max | cal_ramp |
+| output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C | | 8.40 dBm, 1.77 V | 8 dBm min, 1.95 V max | pa_cal |
+| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 6.4 mV (calibrated PAE 0.25 points under the best) | | 10 mV max | cal_ramp |
 | unknown outputs after reset | 0 | | 0 | fsm_sim |
 
 The gate swings as a lobe on a floor near -0.15 V around vsw (0.63 V at tt) and conducts for
@@ -127,8 +127,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, GNU make, Python 3 with
 venv, and the sky130A PDK under $PDK_ROOT.
 
-The whole of CI (`.ci/run` on a clean clone, which ends in `make test`) took 26 minutes of wall time
-(1558 s) on 8 cores, on the commit before the one that recorded this time. pa_cal simulates 700 ns,
+The whole of CI (`.ci/run` on a clean clone, which ends in `make test`) took 24 minutes of wall time
+(1454 s) and 130 CPU-minutes (user and system) on 8 cores, on the commit before the one that
+recorded this time. pa_cal simulates 700 ns,
 because the calibration ends about 503 ns after enable.
 
 ## Layout of the repository
