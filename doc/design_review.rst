@@ -276,7 +276,7 @@ here. Figures are from ``signoff sim`` runs on the schematic, named in the last 
      - serious
      - core_static runs 250 ns and fails when vcas moves by more than 10 mV over its last 20 ns.
        The worst move is 1.84 mV (ss_hot, code 0). The offset bench's envelope run holds code 0 for 200 ns and then steps the codes
-       every 40 ns, and vcas moves by 0.40 to 0.77 mV before each reading.
+       every 40 ns, and vcas moves by under 0.8 mV before each reading.
      - core_static at every corner (vcas_move_mv); the offset bench; ``make crossings``
    * - V4
      - PAE spans 0.7 to 1.9 points over the eight codes, so pae_gap holds for any latched code.

@@ -424,7 +424,7 @@ stated:
 
 6. The StrongARM latch with a pfet_01v8_lvt pair (W 16, L 0.5 µm) behind the same clocked
    integrator, with a 6 µm tail and 48 µm precharge devices. The envelope runs now wait for vcas
-   (0.40 to 0.77 mV of move over the last 20 ns), and the curvature reads 0.29 to 0.33 mV. Over
+   (under 0.8 mV of move over the last 20 ns), and the curvature reads 0.29 to 0.33 mV. Over
    the 30 samples the offset is -2.62 to +2.01 mV (sigma 1.26 mV), and the worst sample is 8.4
    times the curvature (signoff sim, offset, tt). With a 4 µm tail and 24 µm precharge devices it
    was -1.81 to +1.60 mV (sigma 0.99 mV, 5.9 times), but that precharge let the drains over the

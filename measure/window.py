@@ -129,3 +129,11 @@ def crossing(time, values, level, rising=True, after=None):
 
 __all__ = ["best", "largest_stress", "conduction_angle", "gate_extremes", "switching", "peak_per_period", "curvature",
            "settled", "settling_time", "crossing"]
+
+
+def settle_move(time, values, freq, t1, window):
+    """Largest move of the per-period mean of values over the window that ends at t1, so that
+    carrier ripple does not count."""
+    blocks, _, _ = per_period(time, values, freq, t1 - window, t1)
+    means = blocks.mean(axis=1)
+    return float(means.max() - means.min())

@@ -78,10 +78,7 @@ def run():
 
     vcas_block, _, _ = measure.per_period(time, record["v(vcas)"], freq, t0, t1)
 
-    # settling of vcas, from per-period means so that the carrier ripple does not count
-    late, _, _ = measure.per_period(time, record["v(vcas)"], freq, t1 - SETTLE_WINDOW, t1)
-    late_means = late.mean(axis=1)
-    vcas_move_mv = float(late_means.max() - late_means.min()) * 1e3
+    vcas_move_mv = measure.settle_move(time, record["v(vcas)"], freq, t1, SETTLE_WINDOW) * 1e3
     if vcas_move_mv > SETTLE_LIMIT_MV:
         raise measure.PostError(f"vcas still moves by {vcas_move_mv:.1f} mV over the last "
                                 f"{SETTLE_WINDOW * 1e9:.0f} ns, over {SETTLE_LIMIT_MV} mV, so the run is too short")

@@ -12,13 +12,12 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import measure  # noqa: E402
-from measure.pa_cal import INSTANCE, SUPPLIES  # noqa: E402
+from measure.pa_cal import INSTANCE  # noqa: E402
+from pa_cal_post import AFTER_DONE, CODES, code_trace, power  # noqa: E402
 
 CORNERS = {"tt": (1.5, 27), "ss_hot": (1.4, 85)}
 DELAYS = [0, 180e-9]
 OUT = "build/late_drive"
-CODES = 8
-AFTER_DONE = 20e-9
 
 
 def simulate(corner, jobs, read_only):
@@ -51,12 +50,10 @@ def latched(folder, vdd):
     enable = measure.crossing(time, record["v(en)"], vdd / 2)
     done = measure.crossing(time, record["v(done)"], vdd / 2, after=enable)
     start = done + AFTER_DONE
-    bits = [record[f"v(code{i})"][time >= start] > vdd / 2 for i in range(3)]
-    codes = np.unique(bits[0] * 1 + bits[1] * 2 + bits[2] * 4)
+    codes = np.unique(code_trace(record, vdd)[time >= start])
     if codes.size != 1:
         raise measure.PostError(f"code changes after calibration in {folder}")
-    power = measure.pae(time, record["v(rf_out)"], record["v(rf_in)"], -record["i(vin)"],
-                        [(record[v], record[i]) for v, i in SUPPLIES], freq, start, time[-1])
+    calibrated = power(record, freq, start, time[-1])
 
     trk = record[f"v({INSTANCE}.trk)"]
     strobe = record[f"v({INSTANCE}.cmp_clk)"]
@@ -65,7 +62,7 @@ def latched(folder, vdd):
     for _ in range(CODES):
         edge = measure.crossing(time, strobe, vdd / 2, after=edge + 1e-9)
         envelope.append(float(np.interp(edge, time, trk)))
-    return {"freq": freq, "code": int(codes[0]), "pae": power.pae_pct, "pout": power.pout_dbm,
+    return {"freq": freq, "code": int(codes[0]), "pae": calibrated.pae_pct, "pout": calibrated.pout_dbm,
             "done_ns": (done - enable) * 1e9, "envelope": envelope}
 
 

@@ -163,17 +163,6 @@ wrdata envelope.txt v(trk) v(vcas)
 """, readings
 
 
-def vcas_move(time, vcas, reading):
-    """Largest move of vcas, averaged over one carrier period, in the window before a reading."""
-    period = 1 / RF_FREQ
-    steps = 64
-    grid = np.linspace(reading - VCAS_WINDOW - period, reading, int(round((VCAS_WINDOW + period) / period * steps)) + 1)
-    resampled = np.interp(grid, time, vcas)
-    kernel = np.ones(steps) / steps
-    mean = np.convolve(resampled, kernel, mode="valid")
-    return float(np.max(mean) - np.min(mean))
-
-
 def read_envelope(folder, readings):
     path = folder / "envelope.txt"
     if not path.exists():
@@ -194,7 +183,7 @@ def read_envelope(folder, readings):
         if np.count_nonzero(inside) < 10:
             raise BenchError(f"too few points before {reading * 1e9:.1f} ns")
         envelope.append(float(np.trapezoid(trk[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
-        moves.append(vcas_move(time, vcas, reading))
+        moves.append(measure.settle_move(time, vcas, RF_FREQ, reading, VCAS_WINDOW))
     return envelope, max(moves)
 
 

@@ -17,7 +17,7 @@ Run
 
 Offset bench, 30 fixed-seed mismatch samples at tt, schematic. The envelope of each code is read
 from one run that holds code 0 for 200 ns while vcas charges and then steps the codes every
-40 ns, averaged over the last whole carrier periods of each code. vcas moved by 0.40 to 0.77 mV
+40 ns, averaged over the last whole carrier periods of each code. vcas moved by under 0.8 mV
 over the last 20 ns before the readings. trk and hold were ramped differentially through 20 kΩ
 over ±6 mV in 1 µs each way around the envelope of the best code, with the detector idle.
 
