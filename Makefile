@@ -7,7 +7,7 @@ RUN ?= build/signoff/remit.sim.pa_cal/spec/pa_cal/tt_freq_2400000000.0_temp_27.0
 # benches run python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build pa_cal test unit signoff saves network fsm bank vcas_sweep ss_cold crossings late_drive plots clean
+.PHONY: all build layout layout_png pa_cal test unit signoff saves network fsm bank vcas_sweep ss_cold crossings late_drive plots clean
 
 all: build
 
@@ -21,27 +21,48 @@ build/cal_fsm.vvp: rtl/cal_fsm.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# the drawn core: GDS from the script, Magic's extraction through signoff (LVS must match),
+# then the same netlist with each transistor's fingers joined, which every bench simulates
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/extracted/pa_core_joined.spice
+
+build/layout/pa_core.gds: layout/pa_core.tcl
+	mkdir -p build/layout
+	cd build/layout && echo "quit -noprompt" | magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/pa_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	grep -q "^pa_core bbox" build/layout/magic.log
+	test -s $@
+
+build/extracted/pa_core_joined.spice: build/layout/pa_core.gds circuits/pa_core.sp scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/pa_core.toml pa_core -D joined= --to build/magic
+	python3 scripts/merge_fingers.py build/magic/pa_core.spice $@
+
+# doc/pa_core_layout.png from the built GDS, with KLayout's Python ($(PYTHON_EXE) on this machine)
+PYTHON_EXE ?= python3
+layout_png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/pa_core.gds doc/pa_core_layout.png
+
 # calibration bench at typical, both band edges
 # the crossing rows set their own vdd and temp, so the corner's own are given back here
-pa_cal: build
+pa_cal: build layout
 	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner tt --at vdd=1.5 --at temp=27
 
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff
 
 # stress probes follow the netlists
-saves: build
+saves: build layout
 	$(PYTHON) scripts/make_saves.py
 
 # load network defaults of pa_passives
 network: build
-	$(PYTHON) scripts/design_network.py --resistance 90 --theta 170 --feed 0.75 --pi-q 0.9 --series-q 1 --update circuits/pa_passives.sp
+	$(PYTHON) scripts/design_network.py --resistance 68 --theta 170 --feed 0.75 --pi-q 0.9 --series-q 1 --update circuits/pa_passives.sp
 
 fsm: build
 	$(SIGNOFF) sim signoff/remit.toml fsm_sim --corner tt

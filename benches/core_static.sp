@@ -1,6 +1,11 @@
 core_static: pa_core at one bank code, driven through the passives and bias
 .param code=3 freq=2.44e9
 
+* the blocks around the core; a configuration that lists them simulates its own copies
+.include ../circuits/pa_passives.sp
+.include ../circuits/beta_bias.sp
+.include ../circuits/env_detector.sp
+
 * supply and 50 ohm ports
 vdd vdd 0 {vdd}
 vin src 0 dc 0

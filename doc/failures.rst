@@ -435,3 +435,57 @@ is low and the latch's mismatch is divided down only a few times. A weak tail gi
 not the speed at ss_cold, where the kickback leaves the pair near its threshold. The row stays
 listed with the figure of attempt 6, and the three most telling attempts (1, 5 and 6) are
 recorded in doc/attempts.
+
+Drawn core: model bins of fingered devices
+------------------------------------------
+
+Magic's extraction of the drawn core writes one transistor a finger (361 in all). A static run of
+core_static at code 0 (tt) on it gave 26.99% PAE and a drain peak of 2.20 times vdd, against
+23.45% and 2.41 on the schematic, which then wrote each device as its total width with nf fingers
+(w=600 nf=120 for the switch). An operating-point and AC run of one switch both ways, with no
+other change, gave the same drain current within 1% but a drain-to-gate capacitance of 194 fF at
+2.4 GHz for w=600 nf=120 against 324 fF for 120 fingers of 5 µm, and w=600 nf=1 gave 192 fF.
+
+Cause: ngspice picks the kit's model bin from an instance's w, so a w=600 nf=120 device is
+simulated as one 600 µm finger. The kit's width terms (its vth shift in 7/w, nrd and nrs in 1/w)
+also take the instance's w.
+
+Fix: pa_core's schematic writes each transistor as its drawn finger with m fingers (w=5 m=120 for
+the switch), and scripts/merge_fingers.py joins Magic's fingers the same way, so the netlist
+that every bench simulates gives the per-finger figures (26.99% PAE at code 0, the same to four
+digits) in the time of the schematic. Joining them as w=1000 nf=100 gave 26.26%. The other
+cells still write total widths with nf; they are not drawn, and were left as they are.
+
+Drawn core: first DRC of the layout script
+------------------------------------------
+
+Magic's full rules found 47 errors on the first cut: the cascode and driver drawn as columns of
+ten-finger devices left 0.04 µm between their HV implants (hvntm.2, 0.7 µm), the ground bus's
+contact rows left 0.06 µm of metal1 between them, and the drain bus, over 3 µm wide, came within
+0.36 µm of each capacitor's bottom-plate strip (met4.5b, 0.4 µm). Fix: the cascode is one
+100-finger device and each driver device one 30-finger device, with the switch's ten columns
+under it at the pitch of ten cascode fingers; the bus has one metal1 strip under both rows; the
+drain bus stops 0.5 µm under the bank. Magic then reported no error, and signoff's run of
+signoff/pa_core.toml found none in either deck.
+
+Magic does not take a label with a slash, so the bank plates, which benches find by name, are
+labelled xbit0_plate and so on, the names that the flat extraction gives them.
+
+Drawn core: best code at the end of the bank
+--------------------------------------------
+
+On the extracted core with the 90 ohm network, pa_cal's best static code was 0 at tt and ss_hot at
+both band edges, so best_code_margin, met on the schematic, missed. Magic finds about 0.25 pF more
+on the drain than the schematic's estimated wire loads held (161 fF to mid, from the cascode's
+interleaved strips and straps, 54 fF to vcas and 14 fF to ground), so the class E optimum lay
+below code 0.
+
+A lower drain resistance asks for more shunt capacitance. At 75 ohm (signoff sim, pa_cal, each
+corner) the best code ran from 6 at tt, 2.40 GHz, to 0 at ss_cold, 2.48 GHz: the spread of the best
+code over corners and band had grown with the drain's capacitance, past what the seven 45 fF steps
+could span, and no drain resistance put both ends inside the bank.
+
+Fix: each bank unit is 1.4 times larger (a 6.8 µm capacitor and an eleven-finger switch), and the
+network is solved for 68 ohm. core_static scans of every code at both band edges on the extracted
+core then put the best code between 2 and 6 at tt, ss_hot, ss_cold and ff_cold at 66 ohm and
+between 0 and 4 at 70 ohm; 68 ohm lies between them.
