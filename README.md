@@ -29,7 +29,7 @@ rf_in ─ Csh/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
 
 | cell | file | contents |
 |---|---|---|
-| pa_core | circuits/pa_core.sp | driver, switch, cascode, cascode gate rectifier, clamp and bleed, 3-bit bank of seven units |
+| pa_core | circuits/pa_core.sp, drawn by layout/pa_core.tcl | driver, switch, cascode, cascode gate rectifier, clamp and bleed, 3-bit bank of seven units |
 | pa_passives | circuits/pa_passives.sp | input match, driver tank, gate return, load network, decoupling |
 | env_detector | circuits/env_detector.sp | filtered tap, trough clamp and source-follower peak detector (peak to peak), buffer, sampled track and hold |
 | strongarm | circuits/strongarm.sp | StrongARM latch with a pfet_01v8_lvt input pair behind a clocked integrator (250 µm² nfet_01v8_lvt pair) whose precharge lets go after the tail, set-reset latch |
@@ -39,44 +39,61 @@ rf_in ─ Csh/Lin ─ driver ─ L2, C1 ─ sw_gate ─ L3 ─ vsw
 
 Every coil is an ideal inductor with the series resistance that gives it a Q of 10 at 2.44 GHz.
 The load network values come from the class E target of `scripts/design_network.py` (`make network`),
-which solves class E with a finite feed coil for the drain resistance (90 ohm), conduction angle
+which solves class E with a finite feed coil for the drain resistance (68 ohm), conduction angle
 (170°) and feed coil (0.75 times the drain resistance).
 
 ## Results
 
-Schematic simulations at transistor level, including the standard cells that the logic drives,
-from `signoff sim` runs of each bench at each corner on this commit, and the same benches run
-whole by `signoff run signoff/remit.toml` in CI. pa_cal enables at 20 ns and measures after done;
-corners are those of the specification (tt 1.5 V 27 °C, ss_cold 1.4 V -40 °C, ss_hot 1.4 V 85 °C,
-ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz. No figure comes from an extracted layout yet.
+pa_core is drawn (`make layout`: layout/pa_core.tcl places the kit's own Magic device generators
+and wires them) and every bench of signoff/remit.toml simulates Magic's extraction of it, with its
+wiring capacitance, while the other cells are simulated from their schematics. `make layout` has
+signoff extract the GDS (its LVS must match) and joins each transistor's fingers into one instance
+with m (scripts/merge_fingers.py), which gives the same figures as Magic's one-transistor-a-finger
+netlist in the time of the schematic; signoff holds that netlist to the schematic and to Magic's
+capacitance. `signoff run signoff/pa_core.toml` signs off the drawn core alone: zero DRC errors in
+the kit's KLayout deck and in Magic's full rules, an LVS match, both core stress rows of
+core_static at codes 0 and 7 at tt, ss_hot and ff_cold (1.59 V and 2.94 V at worst), a planted
+layout fault caught by LVS. Its area is 15,032 µm² (pa_core.area_um2 of `signoff run
+signoff/pa_core.toml --only lvs,drc` on this commit, which passed both), about 162 by 92 µm. The
+stress figures above were read from the run before the bank units grew; CI reruns them.
+
+![pa_core as drawn](doc/pa_core_layout.png)
+
+The pa_cal figures below come from `signoff sim` runs of pa_cal on this commit at each corner
+(extracted core). pa_cal enables at 20 ns and measures after done; corners are those of the
+specification (tt 1.5 V 27 °C, ss_cold 1.4 V -40 °C, ss_hot 1.4 V 85 °C, ff_cold 1.6 V -40 °C),
+each at 2.40 and 2.48 GHz. The rows marked "schematic" below come from the runs of the commit
+before the layout, on the schematic core with a 90 ohm network and 45 fF bank steps, and were not
+rerun here; CI reruns every one of them on the extracted core. doc/crossings.rst,
+doc/late_drive.rst, doc/bank_figures.rst and doc/vcas_sweep.rst are from that schematic too.
 
 | figure | tt | worst corner | limit | run |
 |---|---|---|---|---|
-| output power after calibration | 9.78 to 9.82 dBm | 8.56 dBm (ss_hot) | 8 dBm min | pa_cal |
-| PAE after calibration | 24.6 to 24.8% | 21.8% (ss_hot) | 20% min | pa_cal |
-| calibrated PAE under the best static code | 0.06 to 0.13 points | 0.46 points (ss_cold) | 3 points max | pa_cal |
-| calibrated code, best static PAE code | 2 to 3, 4 to 5 | 0 to 3, 2 to 5 | best code 1 from either end | pa_cal |
-| latched envelope under the largest seen | 0 mV | 0.22 mV (ss_cold) | 1 mV max | pa_cal |
-| enable to done | 502.7 ns | 502.9 ns (ss_cold) | 600 ns max | pa_cal |
-| total supply power | 34.7 mW | 41.5 mW (ff_cold) | 75 mW max at tt | pa_cal |
-| nfet_01v8 stress | 1.59 V | 1.70 V (ff_cold) | 1.95 V max | pa_cal |
-| nfet_g5v0d10v5 stress | 3.19 V | 3.38 V (ff_cold) | 5.5 V max | pa_cal |
-| stress of every 1.8 V device (nfet_01v8, lvt, pfet_01v8, lvt, hvt) | 1.72 V | 1.84 V (ff_cold, the logic's code2 buffer) | 1.95 V max | pa_cal |
-| nfet_03v3_nvt stress | 1.04 V | 1.23 V (ff_cold) | 3.3 V max | pa_cal |
-| nfet_g5v0d10v5 and nfet_05v0_nvt stress | 3.19 V | 3.38 V (ff_cold) | 5.5 V max | pa_cal |
-| switch conduction angle | 171° | 174° (ss_hot) | under 180° | pa_cal |
-| switch gate peak and floor, per period | 1.51 to 1.53 V, -0.15 to -0.16 V | 1.64 V (ss_cold), -0.17 V (ss_hot) | | pa_cal |
-| drain peak over vdd at the calibrated code | 2.18 to 2.26 | | 2.7 min, not met | pa_cal |
-| drain at switch turn-on over vdd, drain while conducting | 1.04 to 1.09, 0.52 V | | | pa_cal |
-| power delivered into rf_in | 0.98 mW | 0.95 mW (ss_hot) | | pa_cal |
-| comparator decision for 1 mV at an 8 dBm output | 1.78 ns | 4.17 ns (ss_cold) | 4.8 ns max | decision |
-| comparator offset over envelope curvature | 8.4 at worst (offset -2.62 to +2.01 mV, curvature 0.29 to 0.33 mV), not met | | 1 max | offset |
-| trk minus hold for one envelope held through two windows, from empty capacitors | 0.38 mV | 0.56 mV (ss_cold) | 1 mV max | chain_error |
-| supply to reference and bias settled | | 886 ns (ss_cold) | 1000 ns max | bias_start |
-| output after a kick, no drive | | 1.0 µV | 3 mV max | quiet |
-| output 50 to 80 ns after a 60 ns drive is removed | | 2.7 µV | 3 mV max | drive_cut |
-| output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C | | 8.40 dBm, 1.77 V | 8 dBm min, 1.95 V max | pa_cal |
-| bias drift over calibration, enabled 1000 ns after a 100 ns ramp | 6.4 mV (calibrated PAE 0.25 points under the best) | | 10 mV max | cal_ramp |
+| output power after calibration (extracted) | 10.05 to 10.13 dBm | 8.63 dBm (ss_hot) | 8 dBm min | pa_cal |
+| PAE after calibration (extracted) | 24.9 to 25.2% | 21.1% (ss_hot) | 20% min | pa_cal |
+| calibrated PAE under the best static code (extracted) | 0.07 to 0.24 points | 0.24 points (tt) | 3 points max | pa_cal |
+| calibrated code, best static PAE code (extracted) | 4 and 2, 5 and 4 (2.40, 2.48 GHz) | 0 to 4, 2 to 5 | best code 1 from either end | pa_cal |
+| latched envelope under the largest seen (extracted) | 0.21 to 0.37 mV | 0.47 mV (ss_cold) | 1 mV max | pa_cal |
+| enable to done (extracted) | 502.7 ns | 502.9 ns (ss_cold) | 600 ns max | pa_cal |
+| total supply power (extracted) | 36.9 to 37.0 mW | 44.5 mW (ff_cold) | 75 mW max at tt | pa_cal |
+| nfet_01v8 stress (extracted) | 1.60 V | 1.70 V (ff_cold) | 1.95 V max | pa_cal |
+| nfet_g5v0d10v5 stress (extracted) | 2.90 V | 3.07 V (ff_cold) | 5.5 V max | pa_cal |
+| stress of every 1.8 V device (nfet_01v8, lvt, pfet_01v8, lvt, hvt) (extracted) | 1.75 V | 1.86 V (ff_cold) | 1.95 V max | pa_cal |
+| nfet_03v3_nvt stress (extracted) | 1.05 V | 1.26 V (ff_cold) | 3.3 V max | pa_cal |
+| nfet_g5v0d10v5 and nfet_05v0_nvt stress (extracted) | 2.90 V | 3.07 V (ff_cold) | 5.5 V max | pa_cal |
+| switch conduction angle (schematic) | 171° | 174° (ss_hot) | under 180° | pa_cal |
+| switch gate peak and floor, per period (schematic) | 1.51 to 1.53 V, -0.15 to -0.16 V | 1.64 V (ss_cold), -0.17 V (ss_hot) | | pa_cal |
+| drain peak over vdd at the calibrated code (extracted) | 2.00 to 2.14 | | 2.7 min, not met | pa_cal |
+| drain at switch turn-on over vdd, drain while conducting (schematic) | 1.04 to 1.09, 0.52 V | | | pa_cal |
+| power delivered into rf_in (schematic) | 0.98 mW | 0.95 mW (ss_hot) | | pa_cal |
+| comparator decision for 1 mV at an 8 dBm output (schematic) | 1.78 ns | 4.17 ns (ss_cold) | 4.8 ns max | decision |
+| comparator offset over envelope curvature (schematic) | 8.4 at worst (offset -2.62 to +2.01 mV, curvature 0.29 to 0.33 mV), not met | | 1 max | offset |
+| trk minus hold for one envelope held through two windows, from empty capacitors (schematic) | 0.38 mV | 0.56 mV (ss_cold) | 1 mV max | chain_error |
+| supply to reference and bias settled (schematic) | | 886 ns (ss_cold) | 1000 ns max | bias_start |
+| output after a kick, no drive (schematic) | | 1.0 µV | 3 mV max | quiet |
+| output 50 to 80 ns after a 60 ns drive is removed (schematic) | | 2.7 µV | 3 mV max | drive_cut |
+| output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C (schematic) | | 8.40 dBm, 1.77 V | 8 dBm min, 1.95 V max | pa_cal |
+| bias drift over calibration, enabled 1000 ns after a 100 ns ramp (schematic) | 6.4 mV (calibrated PAE 0.25 points under the best) | | 10 mV max | cal_ramp |
 | unknown outputs after reset | 0 | | 0 | fsm_sim |
 
 The gate swings as a lobe on a floor near -0.15 V around vsw (0.63 V at tt) and conducts for
@@ -112,12 +129,13 @@ included, so make then reports an error after the figures. class_e_peak is such 
 signoff/pending), so `make pa_cal` ends in Error 1 today, and the row lines above it say which rows
 missed. A zero exit means that every row of pa_cal was met at tt.
 
-`make test` builds a Python environment in build/venv, runs the measurement tests with pytest,
+`make test` builds the drawn core (`make layout`), a Python environment in build/venv, runs the measurement tests with pytest,
 then `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Other
 targets: `make bank` (cascode and bank figures at every corner, doc/bank_figures.rst),
 `make ss_cold` (pa_cal at ss_cold), `make network` (rewrites the load network of pa_passives),
 `make saves` (probe list of pa_cal), `make plots` (the waveform plot from a pa_cal run),
-`make vcas_sweep` (output power, PAE and stress against a forced cascode gate, doc/vcas_sweep.rst),
+`make layout_png` (doc/pa_core_layout.png from the built GDS, with KLayout's Python as
+$PYTHON_EXE), `make vcas_sweep` (output power, PAE and stress against a forced cascode gate, doc/vcas_sweep.rst),
 `make crossings` (each block's shortest bench at the corner crossings that CI leaves out, with
 signoff's verdict on every row, doc/crossings.rst), `make late_drive` (pa_cal at tt and ss_hot with
 the drive on at enable and 180 ns after it, doc/late_drive.rst).
