@@ -52,7 +52,7 @@ with m (scripts/merge_fingers.py), which gives the same figures as Magic's one-t
 netlist in the time of the schematic; signoff holds that netlist to the schematic and to Magic's
 capacitance. `signoff run signoff/pa_core.toml` signs off the drawn core alone: zero DRC errors in
 the kit's KLayout deck and in Magic's full rules, an LVS match, both core stress rows of
-core_static at codes 0 and 7 at tt, ss_hot and ff_cold (1.59 V and 2.95 V at worst), a planted
+core_static at codes 0 and 7 at tt, ss_hot and ff_cold (1.59 V and 2.90 V at worst), a planted
 layout fault caught by LVS. Its area is 15,032 µm² (pa_core.area_um2 of `signoff run
 signoff/pa_core.toml` on this commit, SIGNOFF PASS), about 162 by 92 µm.
 
