@@ -251,7 +251,6 @@ for {set u 0} {$u < 9} {incr u} {
         V via2 $ux+$XRS+0.05 $YL+0.3 $ux+$XRS+0.35 $YL+0.7
     }
 }
-set XBE [expr {$XB + 9 * $U}]
 R m2 $XB-0.3 $YL $XP+2.7 $YL+1.0
 foreach {name k} {b0 1 b1 2 b2 3} {
     set yl [expr {$YL + 1.0 * $k}]
