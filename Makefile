@@ -7,7 +7,7 @@ RUN ?= build/signoff/remit.sim.pa_cal/spec/pa_cal/tt_freq_2400000000.0_temp_27.0
 # benches run python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build layout layout_png pa_cal test unit signoff saves network fsm bank vcas_sweep ss_cold crossings late_drive plots clean
+.PHONY: all build layout layout_png pa_cal test unit signoff saves network fsm bank sweep vcas_sweep ss_cold crossings late_drive plots clean
 
 all: build
 
@@ -74,6 +74,11 @@ bank: build
 # output power, PAE and stress against a forced cascode gate
 vcas_sweep: build
 	$(PYTHON) scripts/vcas_sweep.py > doc/vcas_sweep.rst
+
+# the model's output power and PAE against frequency at tt and against code at every corner,
+# doc/sweep.rst and its two plots
+sweep: build layout
+	$(PYTHON) scripts/model_sweep.py --jobs 3
 
 ss_cold: build
 	$(SIGNOFF) sim signoff/remit.toml pa_cal --corner ss_cold --at vdd=1.4 --at temp=-40

@@ -30,10 +30,11 @@ vtrk_rst trk_rst 0 0
 vhold_en hold_en 0 0
 xdet rf_out vdet idet trk_rst hold_en trk hold vdd 0 env_detector
 
-* vcas charges from the drive with a time constant of about 45 ns at ss_hot, and after
-* 250 ns it moves by under 2 mV over the last 20 ns at every corner at codes 0 and 7
+* vcas charges from the drive through the rectifier onto its 14 pF decoupling, with a time
+* constant of about 90 ns at ss_hot: after 250 ns it still moved by 8.9 mV over the last 20 ns
+* there (extracted core, code 0), so the run is 300 ns
 .options method=gear interp
-.tran 4p 250n 0 4p
+.tran 4p 300n 0 4p
 
 .control
 set num_threads=1

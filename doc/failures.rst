@@ -489,3 +489,19 @@ Fix: each bank unit is 1.4 times larger (a 6.8 µm capacitor and an eleven-finge
 network is solved for 68 ohm. core_static scans of every code at both band edges on the extracted
 core then put the best code between 2 and 6 at tt, ss_hot, ss_cold and ff_cold at 66 ohm and
 between 0 and 4 at 70 ohm; 68 ohm lies between them.
+
+Drawn core: vcas moved with the code during calibration
+-------------------------------------------------------
+
+On the extracted core, cal_ramp's bias drift missed its 10 mV at tt (11.39 mV, signoff sim,
+cal_ramp, tt, 2.44 GHz). The move was all in vcas, and it was not start-up: vcas had settled to
+0.1 mV by enable, and then followed the code, 2.308 V at code 0 and 2.289 V at code 7, so at done it
+still sat at the last window's level. The drain and drv_out swings put 200 mV of ripple on the
+7 pF decoupling, and the native rectifier, which charges vcas on drv_out's peaks, turns ripple that
+changes with the code into a change of its mean. In 250 ns static runs (codes 0 and 7, tt) vcas
+differed by 21.7 mV with 7 pF, 15.2 mV with 14 pF and 13.2 mV with 20 pF; what stays is drv_out's
+own peak, which falls by 40 mV from code 0 to code 7 as mid loads the switch gate.
+
+Fix: the vcas decoupling is 85 µm a side, about 14 pF. cal_ramp's drift is then 6.78 mV (same run).
+vcas charges about twice as slowly, so core_static runs 300 ns: at 250 ns vcas still moved by
+8.9 mV over the last 20 ns at ss_hot, code 0, under the bench's 10 mV but without margin.

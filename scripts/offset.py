@@ -19,7 +19,9 @@ RAMP_SPAN = 12e-3
 CODES = 8
 RF_FREQ = 2.44e9
 RF_SOURCE_AMP = 0.632  # open-circuit amplitude for 0 dBm into 50 ohm
-FIRST_HOLD = 200e-9
+# vcas charges onto its 14 pF decoupling with a time constant of about 40 ns at tt; after 200 ns
+# it still moved by 8.5 mV over 20 ns (sample 1), after 250 ns by about 2.4 mV
+FIRST_HOLD = 250e-9
 CODE_HOLD = 40e-9
 READ_TIME = 10e-9
 VCAS_WINDOW = 20e-9

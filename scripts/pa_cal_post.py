@@ -131,6 +131,8 @@ def run():
     drifts = [abs(at(name, done) - at(name, enable)) for name in BIAS_NETS]
     drifts.append(abs((at("v(vdd)", done) - at(f"v({INSTANCE}.vcas)", done))
                       - (at("v(vdd)", enable) - at(f"v({INSTANCE}.vcas)", enable))))
+    for name, drift in zip(BIAS_NETS + ["vdd-vcas"], drifts):
+        print(f"bias drift {name} {drift * 1e3:.2f} mV", file=sys.stderr)
 
     # the worst device of each class goes to the log, beside the figures
     stress = measure.class_stress(devices, record)

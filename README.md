@@ -114,6 +114,38 @@ with its reason in `signoff/pending`, and the design failures met on the way in
 
 ![pa_cal waveforms at tt](doc/pa_cal_waveforms.png)
 
+## Model
+
+model/remit_model.sv is a real-number SystemVerilog model of the output stage that reads like the
+class E equations in its header: the switch gate as its mean and first three harmonics, the switch
+path as a triode conductance with the cascode in series that saturates at a current proportional to
+the overdrive, the drain's capacitance at each code with mid's capacitance joining below mid's
+level, the feed coil, and the load network as its series resonator and pi section with the coils'
+loss, the detector's loss and the 50 ohm port. It integrates 120 carrier periods at 800 steps a
+period and gives the carrier's power into the port, the supply power and PAE at one code. The model
+bench (scripts/model_bench.py, bench `model`) takes every parameter from block simulations at its
+corner and carrier: an ac run of pa_passives from the drain (with the detector on the port), dc
+sweeps of pa_core's switch gate at seven drain voltages, charge ramps on pa_core's drain at each
+code, and two runs of the driver, first with the switch's drain held at 0 V and then with it
+following the model's own drain at code 3, so that mid loads the gate as in operation. It then runs
+the model in Icarus and the transistors at each of the eight static codes, every static run
+starting vcas at the driver run's level and failing if vcas moves by more than 10 mV over its last
+20 ns. `model_codes` is the same bench without the static runs. `make sweep` runs model_codes at
+tt from 2.30 to 2.58 GHz and at each corner at 2.44 GHz and writes doc/sweep.rst with
+doc/model_frequency.png and doc/model_codes.png.
+
+| port or parameter | unit | meaning | from |
+|---|---|---|---|
+| vdd, freq, code[2:0] (in) | V, Hz | supply, carrier, bank code | the bench |
+| pout, pdc, pae, vd_peak (out) | W, W, %, V | carrier into 50 ohm, supply power, PAE, drain peak | |
+| VT_SW, BETA_SW, R_CAS, G_SAT | V, S/V, ohm, A/V | switch threshold, conductance per volt, cascode in series, saturated current per volt | switch dc sweeps |
+| C_CODE0 to C_CODE7, C_MID, V_MID | F, F, V | drain capacitance at each code, mid's capacitance, mid's level | bank charge ramps |
+| L_F, R_F | H, ohm | feed coil and its loss | passives ac |
+| L_0, R_0, C_0, C_2, L_5, R_5, C_3, R_DET, R_LOAD | H, ohm, F | series resonator, pi section, detector loss, port | passives ac, fitted |
+| VG0, VG1 to VG3, PH1 to PH3 | V, rad | switch gate's mean and harmonics | driver run, drain following the model |
+| I_DRV, P_IN | A, W | supply current of all but the switch path, input power | driver run |
+| STEPS, PERIODS, AVERAGE, WAVE_POINTS | | integration | fixed |
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine with the tools below. The first runs the
