@@ -505,3 +505,30 @@ own peak, which falls by 40 mV from code 0 to code 7 as mid loads the switch gat
 Fix: the vcas decoupling is 85 µm a side, about 14 pF. cal_ramp's drift is then 6.78 mV (same run).
 vcas charges about twice as slowly, so core_static runs 300 ns: at 250 ns vcas still moved by
 8.9 mV over the last 20 ns at ss_hot, code 0, under the bench's 10 mV but without margin.
+
+Model: first cut 5 points of PAE above the transistors
+-------------------------------------------------------
+
+The model's first cut drove the switch with a half-wave sine between the gate's peak and floor,
+took the switch path as a linear conductance fitted at 50 mV on the drain, and the load as one
+series R, L and C fitted at the carrier with a network efficiency from the same ac run. At code 3,
+tt, 2.44 GHz it gave 30.1% PAE against the transistors' 24.9% (extracted core, 7 pF vcas
+decoupling). Four causes, each measured on that static run:
+
+- the gate is a sine on vsw's bias, mean 0.61 V, clipped near -0.1 V, not a half-wave lobe with a
+  mean of 0.36 V;
+- the switch path saturates: at a 1.4 V gate it carries 118 mA from 1 V on the drain up, where a
+  linear conductance gives 236 mA;
+- with the drain held at 0 V, mid does not swing, and the gate's carrier was 13% larger (0.87 V
+  against 0.76 V) than in operation, where mid loads it through the switch's gate-drain
+  capacitance; the driver also drew 0.9 mA less;
+- the detector's tap on rf_out takes about 4% of the output, which an ac run of pa_passives alone
+  does not see, and a series R, L and C at the carrier gave the drain 67 + j112 ohm at twice the
+  carrier, where the network has 21 + j40 ohm.
+
+Fix: the gate as its mean and three harmonics from a driver run whose drain follows the model's own
+drain; the switch law with a saturated current proportional to the overdrive, fitted to sweeps at
+seven drain voltages; the load network as its series resonator and pi section with the detector's
+loss, fitted to the drain impedance and the port's transfer from half to three times the carrier.
+The model then lies within 0.21 dB and 2.32 points of the transistors at every code at both band
+edges (model bench, tt, extracted core).

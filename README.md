@@ -92,7 +92,10 @@ doc/late_drive.rst, doc/bank_figures.rst and doc/vcas_sweep.rst are from that sc
 | output after a kick, no drive (schematic) | | 1.0 µV | 3 mV max | quiet |
 | output 50 to 80 ns after a 60 ns drive is removed (schematic) | | 2.7 µV | 3 mV max | drive_cut |
 | output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C (schematic) | | 8.40 dBm, 1.77 V | 8 dBm min, 1.95 V max | pa_cal |
-| bias drift over calibration, enabled 1000 ns after a 100 ns ramp (schematic) | 6.4 mV (calibrated PAE 0.25 points under the best) | | 10 mV max | cal_ramp |
+| bias drift over calibration, enabled 1000 ns after a 100 ns ramp (extracted) | 6.78 mV, all of it vcas (calibrated PAE 0.03 points under the best) | | 10 mV max | cal_ramp |
+| model output power against the transistors, largest over the eight codes (model and extracted core) | 0.21 dB (2.40 GHz), 0.19 dB (2.48 GHz) | | 1 dB max at tt | model |
+| model PAE against the transistors, largest over the eight codes (model and extracted core) | 2.04 points (2.40 GHz), 2.32 points (2.48 GHz) | | 3 points max at tt | model |
+| codes between the model's best PAE code and the nearer end of the bank (model) | 3 (2.40 GHz), 2 (2.48 GHz) | | 1 min at tt | model_codes |
 | unknown outputs after reset | 0 | | 0 | fsm_sim |
 
 The gate swings as a lobe on a floor near -0.15 V around vsw (0.63 V at tt) and conducts for
@@ -133,6 +136,14 @@ starting vcas at the driver run's level and failing if vcas moves by more than 1
 20 ns. `model_codes` is the same bench without the static runs. `make sweep` runs model_codes at
 tt from 2.30 to 2.58 GHz and at each corner at 2.44 GHz and writes doc/sweep.rst with
 doc/model_frequency.png and doc/model_codes.png.
+
+At tt the model lies within 0.21 dB of the transistors' output power and within 2.32 points of their
+PAE at every code (model bench, both band edges, extracted core, this commit). It is optimistic by
+0.2 to 2.3 points of PAE, most at the low codes, and its best code lies one code below the
+transistors' (4 and 2 against 5 and 3 at 2.40 and 2.48 GHz), so it is a guide to trends and not to
+the latched code. The
+fit of the load network also shows that the detector's tap takes about 0.45 mW from the port (a
+1.1 kohm equivalent at the carrier), about 4% of the output.
 
 | port or parameter | unit | meaning | from |
 |---|---|---|---|
