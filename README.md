@@ -135,7 +135,8 @@ the model in Icarus and the transistors at each of the eight static codes, every
 starting vcas at the driver run's level and failing if vcas moves by more than 10 mV over its last
 20 ns. `model_codes` is the same bench without the static runs. `make sweep` runs model_codes at
 tt from 2.30 to 2.58 GHz and at each corner at 2.44 GHz and writes doc/sweep.rst with
-doc/model_frequency.png and doc/model_codes.png.
+doc/model_frequency.png and doc/model_codes.png (model figures; the committed ones are from `make sweep`
+on commit bc4edbc, all 18 points ran).
 
 At tt the model lies within 0.21 dB of the transistors' output power and within 2.32 points of their
 PAE at every code (model bench, both band edges, extracted core, this commit). It is optimistic by
