@@ -532,3 +532,20 @@ seven drain voltages; the load network as its series resonator and pi section wi
 loss, fitted to the drain impedance and the port's transfer from half to three times the carrier.
 The model then lies within 0.21 dB and 2.32 points of the transistors at every code at both band
 edges (model bench, tt, extracted core).
+
+Bias start-up with the 14 pF vcas decoupling
+--------------------------------------------
+
+With the vcas decoupling doubled to 14 pF, bias_start on the extracted core gave 1150.85 ns at
+ss_cold and 1101.97 ns at ss_hot with the 100 ns supply ramp, over its 1000 ns; vcas was the last
+net to settle each time. The cascode gates load vcas with about 0.6 pF towards mid and ground, so
+the ramp leaves vcas a capacitive share below the supply (62 mV under vdd at 100 ns at ss_cold),
+and the 25 µm bleed returns it with a time constant near 480 ns (10.6 mV still to go at 1200 ns).
+The same decoupling made pa_cal at ss_hot, 2.40 GHz give no figure: vcas was still charging in the
+first code's window, whose third and fourth quarters differed by 0.11 dB.
+
+Fix: the bleed is 12.5 µm long, half its resistance, which halves the time constant (about 260 ns).
+bias_start then gives 717.95 ns at ss_cold and 631.95 ns at ss_hot with the 100 ns ramp, and
+886.06 ns at ss_cold with the 10 µs ramp; pa_cal at ss_hot, 2.40 GHz settles in every window and
+gives 8.62 dBm and 21.39% PAE; cal_ramp's drift is 6.75 mV at tt, 2.44 GHz; the model bench at tt
+gives 0.25 dB and 2.48 points (signoff sim of each bench on the extracted core).

@@ -162,10 +162,11 @@ R m2 $XR+0.1 $YD-2.2 $XA $YC-2.0                    ;# vss under the gate supply
 R m2 $XK2+0.2 $YC-2.6 $XK2+1.9 $YC-1.4
 # xbleed, vdd to vcas, standing on the vcas strap
 set XL [expr {$XK + 2.0}]
-D sky130_fd_pr__res_high_po_0p35 $XL $YC+12.6 w 0.35 l 25 guard 0
+set LB 12.5                                         ;# its length, as in the circuit
+D sky130_fd_pr__res_high_po_0p35 $XL $YC+12.6 w 0.35 l $LB guard 0
 R m1 $XL+0.05 $YC+11.9 $XL+0.3 $YC+12.8
-V via1 $XL+0.045 $YC+12.6+27.6 $XL+0.305 $YC+12.6+28.8
-R m2 $XL-0.1 $YC+12.6+27.4 $XL+0.45 $YV+1.2
+V via1 $XL+0.045 $YC+12.6+$LB+2.6 $XL+0.305 $YC+12.6+$LB+3.8
+R m2 $XL-0.1 $YC+12.6+$LB+2.4 $XL+0.45 $YV+1.2
 
 # ---------------------------------------------------------------- switch and cascode
 # xcas w=1000 nf=100, one row of 10 um fingers; xsw w=600 nf=120 as ten columns of twelve
