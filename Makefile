@@ -50,8 +50,15 @@ pa_cal: build layout
 unit: build
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side (the drawn core's short run fills the cores that the long
+# cal_ramp run leaves idle), each into its own log, printed in turn once both have ended
 signoff: build layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff

@@ -1,6 +1,8 @@
 bias start-up from a 0 v supply
 .param ramp_ns=100
-.csparam tstop={ramp_ns*1e-9+4e-6}
+* 2.5 us after the ramp is about ten time constants of vcas's return through its bleed at
+* ss_cold, so the end of the run gives each net's final value
+.csparam tstop={ramp_ns*1e-9+2.5e-6}
 .csparam t90={0.9*ramp_ns*1e-9}
 .include circuits/remit_pa.sp
 

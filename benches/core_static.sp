@@ -30,9 +30,9 @@ vtrk_rst trk_rst 0 0
 vhold_en hold_en 0 0
 xdet rf_out vdet idet trk_rst hold_en trk hold vdd 0 env_detector
 
-* vcas charges from the drive through the rectifier onto its 14 pF decoupling, with a time
-* constant of about 90 ns at ss_hot: after 250 ns it still moved by 8.9 mV over the last 20 ns
-* there (extracted core, code 0), so the run is 300 ns
+* vcas charges from the drive through the rectifier onto its decoupling. With 14 pF, a time
+* constant of about 90 ns at ss_hot, it still moved by 8.9 mV over the last 20 ns after 250 ns
+* there (extracted core, code 0), so the run is 300 ns; the 10 pF now drawn charges faster
 .options method=gear interp
 .tran 4p 300n 0 4p
 

@@ -25,9 +25,10 @@ ren en_src en 50
 xdut rf_in rf_out clk rst_n en done code0 code1 code2 vdd 0 remit_pa
 
 * klu solves the whole circuit about 10% faster than the default solver, and moved PAE by
-* under 0.03 points at tt
+* under 0.03 points at tt. done rises about 503 ns after enable; the record ends 77 ns after
+* the calibrated measure starts (done + 20 ns), 185 periods at 2.40 GHz.
 .options method=gear interp klu
-.tran 4p 700n 0 4p
+.tran 4p 620n 0 4p
 
 .control
 set num_threads=1

@@ -26,9 +26,10 @@ xrect drv_out drv_out vcas vss sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 m=1 ad=2.9
 xclamp vcas vcas clamp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=4 ad=1.45 as=2.175 pd=10.29 ps=15.44
 xclamp1 clamp1 clamp1 clamp2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 ad=1.65 as=3.1 pd=10.33 ps=20.62
 xclamp2 clamp2 clamp2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 ad=1.65 as=3.1 pd=10.33 ps=20.62
-* bleed, returns vcas to the supply with no drive. 12.5 um: with the 14 pF decoupling the supply
-* ramp leaves vcas about 60 mV low, and twice this length let it settle only 1150 ns after the ramp
-xbleed vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+* bleed, returns vcas to the supply with no drive: a supply ramp leaves vcas about 80 mV under
+* vdd, shared with the cascode gates. 18.75 um settles it within bias_start at ss_cold; 25 um
+* took 1008 ns there, and 12.5 um cost 100 mV of vcas at ss_cold, where the rectifier is weakest.
+xbleed vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=18.75
 
 * bank, binary by repeated units
 xbit0 drain b0 vdd vss pa_bank_unit

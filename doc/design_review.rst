@@ -274,9 +274,9 @@ here. Figures are from ``signoff sim`` runs on the schematic, named in the last 
        stress rows would have judged an unsettled mid. The offset bench's envelope runs lasted
        45 ns from a cold start.
      - serious
-     - core_static runs 300 ns (250 ns before the vcas decoupling was doubled to 14 pF) and fails
+     - core_static runs 300 ns (250 ns before the vcas decoupling grew from 7 pF) and fails
        when vcas moves by more than 10 mV over its last 20 ns; at ss_hot, the slowest corner, the
-       move is 4.86 mV (code 0, extracted core). The offset bench's envelope run holds code 0 for 250 ns and then
+       move is 4.86 mV (code 0, extracted core). The offset bench's envelope run starts vcas at vdd + 0.75 V, holds code 0 for 120 ns and then
        steps the codes every 40 ns, and fails when vcas moves by more than 10 mV before a reading.
      - core_static at every corner (vcas_move_mv); the offset bench; ``make crossings``
    * - V4

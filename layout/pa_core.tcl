@@ -162,7 +162,7 @@ R m2 $XR+0.1 $YD-2.2 $XA $YC-2.0                    ;# vss under the gate supply
 R m2 $XK2+0.2 $YC-2.6 $XK2+1.9 $YC-1.4
 # xbleed, vdd to vcas, standing on the vcas strap
 set XL [expr {$XK + 2.0}]
-set LB 12.5                                         ;# its length, as in the circuit
+set LB 18.75                                        ;# its length, as in the circuit
 D sky130_fd_pr__res_high_po_0p35 $XL $YC+12.6 w 0.35 l $LB guard 0
 R m1 $XL+0.05 $YC+11.9 $XL+0.3 $YC+12.8
 V via1 $XL+0.045 $YC+12.6+$LB+2.6 $XL+0.305 $YC+12.6+$LB+3.8

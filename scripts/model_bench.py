@@ -31,8 +31,8 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 8
 SOURCE_AMP = 0.632  # open-circuit amplitude for 0 dBm available into 50 ohm
-# vcas charges from the drive onto 14 pF with a time constant of about 90 ns at ss_hot; the first
-# driver run starts it from the supply, and at 250 ns it still moved by 10.4 mV there
+# vcas charges from the drive onto its decoupling; the first driver run starts it from the
+# supply, and with 14 pF (about 90 ns at ss_hot) it still moved by 10.4 mV there at 250 ns
 STATIC_TIME = 350e-9
 # Runs that start vcas at the level that the first driver run settled to need less; the settling
 # check over the last SETTLE_WINDOW still decides whether they waited long enough.

@@ -19,9 +19,12 @@ RAMP_SPAN = 12e-3
 CODES = 8
 RF_FREQ = 2.44e9
 RF_SOURCE_AMP = 0.632  # open-circuit amplitude for 0 dBm into 50 ohm
-# vcas charges onto its 14 pF decoupling with a time constant of about 40 ns at tt; after 200 ns
-# it still moved by 8.5 mV over 20 ns (sample 1), after 250 ns by about 2.4 mV
-FIRST_HOLD = 250e-9
+# vcas starts at vdd + 0.75 V, near its charged level at tt, rather than at the supply, so the
+# first code is held only 120 ns; read_envelope still fails the run if vcas moves by more than
+# VCAS_MOVE_LIMIT over the 20 ns before any reading (0.85 mV in sample 28 at tt, where a start
+# at the supply and a 250 ns first hold left 2.1 mV)
+VCAS_START_ABOVE_VDD = 0.75
+FIRST_HOLD = 120e-9
 CODE_HOLD = 40e-9
 READ_TIME = 10e-9
 VCAS_WINDOW = 20e-9
@@ -134,6 +137,7 @@ def envelope_deck(header, netlist, vdd):
 .include {netlist}
 
 vdd vdd 0 {vdd}
+.ic v(vcas)={vdd + VCAS_START_ABOVE_VDD}
 vb0 b0 0 pwl({bits[0]})
 vb1 b1 0 pwl({bits[1]})
 vb2 b2 0 pwl({bits[2]})
