@@ -533,19 +533,32 @@ loss, fitted to the drain impedance and the port's transfer from half to three t
 The model then lies within 0.21 dB and 2.32 points of the transistors at every code at both band
 edges (model bench, tt, extracted core).
 
-Bias start-up with the 14 pF vcas decoupling
---------------------------------------------
+Bias start-up and the ss corners with the 14 pF vcas decoupling
+---------------------------------------------------------------
 
-With the vcas decoupling doubled to 14 pF, bias_start on the extracted core gave 1150.85 ns at
-ss_cold and 1101.97 ns at ss_hot with the 100 ns supply ramp, over its 1000 ns; vcas was the last
-net to settle each time. The cascode gates load vcas with about 0.6 pF towards mid and ground, so
-the ramp leaves vcas a capacitive share below the supply (62 mV under vdd at 100 ns at ss_cold),
-and the 25 µm bleed returns it with a time constant near 480 ns (10.6 mV still to go at 1200 ns).
-The same decoupling made pa_cal at ss_hot, 2.40 GHz give no figure: vcas was still charging in the
-first code's window, whose third and fourth quarters differed by 0.11 dB.
+With the vcas decoupling at 14 pF and the 25 µm bleed, bias_start on the extracted core gave
+1150.85 ns at ss_cold and 1101.97 ns at ss_hot with the 100 ns supply ramp, over its 1000 ns, and
+vcas was the last net to settle each time. The cascode gates load vcas with about 0.6 pF towards
+mid and ground, so the ramp leaves vcas a capacitive share below the supply (62 mV under vdd at
+100 ns at ss_cold), which the bleed returns with a time constant near 480 ns. The same decoupling
+left pa_cal at ss_hot, 2.40 GHz with no figure: vcas was still charging in the first code's window,
+whose third and fourth quarters differed by 0.11 dB (CI run on the extracted core).
 
-Fix: the bleed is 12.5 µm long, half its resistance, which halves the time constant (about 260 ns).
-bias_start then gives 717.95 ns at ss_cold and 631.95 ns at ss_hot with the 100 ns ramp, and
-886.06 ns at ss_cold with the 10 µs ramp; pa_cal at ss_hot, 2.40 GHz settles in every window and
-gives 8.62 dBm and 21.39% PAE; cal_ramp's drift is 6.75 mV at tt, 2.44 GHz; the model bench at tt
-gives 0.25 dB and 2.48 points (signoff sim of each bench on the extracted core).
+A bleed of half the length (12.5 µm) settled bias_start at 717.95 ns (ss_cold) and pa_cal at
+ss_hot, but lowered vcas by about 100 mV at ss_cold, where the rectifier is weakest, and the
+envelopes of codes 2 and 3 at ss_cold, 2.40 GHz then lay 1.09 mV apart. The calibration latched
+code 2, so cal_code read 1.087 mV (limit 1 mV; CI run). The comparison favours the older code: hold
+copies the detector 30 to 40 ns after a code step and trk 5 to 15 ns after it, and the detector's
+output still rises by about 1.2 mV between the two at ss_cold (0.4 to 0.65 mV at tt), after the
+4% dip that the output takes for about 2 ns as the bank switches. The output itself is flat to
+0.01% from 4 ns after the step. In ngspice runs of copies of that deck, made outside signoff
+and without its ngspice settings, so read as trends only, a faster ripple pole and twice the cref
+or peak current moved that tail by under 0.1 mV, and a tap bleed of a third the length cut it to
+0.8 mV but lowered trk by 40 mV. It stands as a property of the detector.
+
+Fix: the vcas decoupling is 72 µm a side, about 10 pF, and the bleed 18.75 µm. With 10 pF and the
+25 µm bleed, bias_start gave 1008 ns at ss_cold; with 18.75 µm it gives 836.0 ns at ss_cold and
+756.5 ns at ss_hot (100 ns ramp). pa_cal then settles in every window at ss_hot and gives 8.66 dBm
+and 21.31% PAE at 2.40 GHz, cal_code is 0.61 mV at ss_cold, 2.40 GHz, and cal_ramp's drift at tt,
+2.44 GHz is 8.81 mV (10 pF with the 25 µm bleed; 6.78 mV with 14 pF), inside its 10 mV
+(signoff sim of each bench on the extracted core).
