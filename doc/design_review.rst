@@ -254,7 +254,9 @@ here. Figures are from ``signoff sim`` runs on the schematic, named in the last 
        behind the clocked 250 µm² nfet_01v8_lvt integrator, whose precharge lets go after the
        tail. It decides in 1.78 ns at tt and 4.17 ns at ss_cold, and keeps every node within
        0.09 V of the rails in pa_cal at tt and ff_cold. Its offset over the 30 samples is -2.62
-       to +2.01 mV (sigma 1.26 mV), 8.4 times the curvature at worst.
+       to +2.01 mV (sigma 1.26 mV), 8.4 times the curvature at worst, on the schematic core;
+       on the extracted core (CI run of commit 736a7ea) it is -2.59 to +2.02 mV against a
+       curvature of 0.40 to 0.50 mV, 5.8 times at worst.
      - decision_in_strobe at every corner and at the crossings (decision); cal_code at every
        corner; the offset bench (offset row, listed)
    * - V2

@@ -429,6 +429,9 @@ stated:
    times the curvature (signoff sim, offset, tt). With a 4 µm tail and 24 µm precharge devices it
    was -1.81 to +1.60 mV (sigma 0.99 mV, 5.9 times), but that precharge let the drains over the
    supply (see above).
+   On the extracted core with the 10 pF vcas decoupling, the envelope's curvature reads 0.40 to
+   0.50 mV and the offset -2.59 to +2.02 mV (sigma 1.27 mV), 5.8 times the curvature at worst
+   (CI run of commit 736a7ea, offset, tt).
 
 The integrator's strong tail leaves the pair in strong inversion while it integrates, so its gain
 is low and the latch's mismatch is divided down only a few times. A weak tail gives the gain but

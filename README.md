@@ -52,62 +52,63 @@ with m (scripts/merge_fingers.py), which gives the same figures as Magic's one-t
 netlist in the time of the schematic; signoff holds that netlist to the schematic and to Magic's
 capacitance. `signoff run signoff/pa_core.toml` signs off the drawn core alone: zero DRC errors in
 the kit's KLayout deck and in Magic's full rules, an LVS match, both core stress rows of
-core_static at codes 0 and 7 at tt, ss_hot and ff_cold (1.59 V and 2.90 V at worst), a planted
+core_static at codes 0 and 7 at tt, ss_hot and ff_cold (1.55 V and 2.91 V at worst, ff_cold), a planted
 layout fault caught by LVS. Its area is 15,032 µm² (pa_core.area_um2 of `signoff run
-signoff/pa_core.toml` on this commit, SIGNOFF PASS), about 162 by 92 µm.
+signoff/pa_core.toml` in the CI run of commit 736a7ea, SIGNOFF PASS), about 162 by 92 µm.
 
 ![pa_core as drawn](doc/pa_core_layout.png)
 
-The pa_cal figures below come from `signoff sim` runs of pa_cal on this commit at each corner
-(extracted core). pa_cal enables at 20 ns and measures after done; corners are those of the
-specification (tt 1.5 V 27 °C, ss_cold 1.4 V -40 °C, ss_hot 1.4 V 85 °C, ff_cold 1.6 V -40 °C),
-each at 2.40 and 2.48 GHz. The rows marked "schematic" below come from the runs of the commit
-before the layout, on the schematic core with a 90 ohm network and 45 fF bank steps, and were not
-rerun here; CI reruns every one of them on the extracted core. doc/crossings.rst,
-doc/late_drive.rst, doc/bank_figures.rst and doc/vcas_sweep.rst are from that schematic too.
+The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run
+signoff/remit.toml`) of commit 736a7ea, the commit before the one that recorded them. Rows marked
+"extracted" simulate the extracted core with the other cells from their schematics; rows marked
+"schematic" simulate blocks that hold no part of the core (the detector and the latch). pa_cal
+enables at 20 ns and measures after done; corners are those of the specification (tt 1.5 V 27 °C,
+ss_cold 1.4 V -40 °C, ss_hot 1.4 V 85 °C, ff_cold 1.6 V -40 °C), each at 2.40 and 2.48 GHz.
+doc/crossings.rst, doc/late_drive.rst, doc/bank_figures.rst and doc/vcas_sweep.rst come from an
+earlier schematic core with a 90 ohm network and 45 fF bank steps and were not rerun.
 
 | figure | tt | worst corner | limit | run |
 |---|---|---|---|---|
-| output power after calibration (extracted) | 10.05 to 10.13 dBm | 8.63 dBm (ss_hot) | 8 dBm min | pa_cal |
-| PAE after calibration (extracted) | 24.9 to 25.2% | 21.1% (ss_hot) | 20% min | pa_cal |
-| calibrated PAE under the best static code (extracted) | 0.07 to 0.24 points | 0.24 points (tt) | 3 points max | pa_cal |
-| calibrated code, best static PAE code (extracted) | 4 and 2, 5 and 4 (2.40, 2.48 GHz) | 0 to 4, 2 to 5 | best code 1 from either end | pa_cal |
-| latched envelope under the largest seen (extracted) | 0.21 to 0.37 mV | 0.47 mV (ss_cold) | 1 mV max | pa_cal |
+| output power after calibration (extracted) | 10.10 to 10.16 dBm | 8.66 dBm (ss_hot) | 8 dBm min | pa_cal |
+| PAE after calibration (extracted) | 25.3 to 25.5% | 21.3% (ss_hot) | 20% min | pa_cal |
+| calibrated PAE under the best static code (extracted) | 0.08 to 0.22 points | 0.22 points (ss_cold) | 3 points max | pa_cal |
+| calibrated code, best static PAE code (extracted) | 4 and 5, 2 and 4 (2.40, 2.48 GHz) | 0 to 4, 2 to 5 | best code 1 from either end | pa_cal |
+| latched envelope under the largest seen (extracted) | 0.15 to 0.26 mV | 0.61 mV (ss_cold) | 1 mV max | pa_cal |
 | enable to done (extracted) | 502.7 ns | 502.9 ns (ss_cold) | 600 ns max | pa_cal |
-| total supply power (extracted) | 36.9 to 37.0 mW | 44.5 mW (ff_cold) | 75 mW max at tt | pa_cal |
-| nfet_01v8 stress (extracted) | 1.60 V | 1.70 V (ff_cold) | 1.95 V max | pa_cal |
-| nfet_g5v0d10v5 stress (extracted) | 2.90 V | 3.07 V (ff_cold) | 5.5 V max | pa_cal |
-| stress of every 1.8 V device (nfet_01v8, lvt, pfet_01v8, lvt, hvt) (extracted) | 1.75 V | 1.86 V (ff_cold) | 1.95 V max | pa_cal |
-| nfet_03v3_nvt stress (extracted) | 1.05 V | 1.26 V (ff_cold) | 3.3 V max | pa_cal |
-| nfet_g5v0d10v5 and nfet_05v0_nvt stress (extracted) | 2.90 V | 3.07 V (ff_cold) | 5.5 V max | pa_cal |
-| switch conduction angle (schematic) | 171° | 174° (ss_hot) | under 180° | pa_cal |
-| switch gate peak and floor, per period (schematic) | 1.51 to 1.53 V, -0.15 to -0.16 V | 1.64 V (ss_cold), -0.17 V (ss_hot) | | pa_cal |
-| drain peak over vdd at the calibrated code (extracted) | 2.00 to 2.14 | | 2.7 min, not met | pa_cal |
-| drain at switch turn-on over vdd, drain while conducting (schematic) | 1.04 to 1.09, 0.52 V | | | pa_cal |
-| power delivered into rf_in (schematic) | 0.98 mW | 0.95 mW (ss_hot) | | pa_cal |
+| total supply power (extracted) | 36.8 to 36.9 mW | 44.4 mW (ff_cold) | 75 mW max at tt | pa_cal |
+| nfet_01v8 stress (extracted) | 1.59 V | 1.70 V (ff_cold) | 1.95 V max | pa_cal |
+| nfet_g5v0d10v5 stress (extracted) | 2.86 to 2.91 V | 3.08 V (ff_cold) | 5.5 V max | pa_cal |
+| stress of every 1.8 V device (nfet_01v8, lvt, pfet_01v8, lvt, hvt) (extracted) | 1.74 to 1.75 V | 1.86 V (ff_cold) | 1.95 V max | pa_cal |
+| nfet_03v3_nvt stress (extracted) | 1.04 to 1.06 V | 1.26 V (ff_cold) | 3.3 V max | pa_cal |
+| nfet_g5v0d10v5 and nfet_05v0_nvt stress (extracted) | 2.86 to 2.91 V | 3.08 V (ff_cold) | 5.5 V max | pa_cal |
+| switch conduction angle (extracted) | 169° to 171° | 171° (tt, ss_hot, ff_cold) | under 180° | pa_cal |
+| switch gate peak and floor, per period (extracted) | 1.40 to 1.41 V, -0.06 to -0.08 V | 1.52 V (ss_cold), -0.09 V (ss_hot) | | pa_cal |
+| drain peak over vdd at the calibrated code (extracted) | 2.01 to 2.15 | | 2.7 min, not met | pa_cal |
+| drain at switch turn-on over vdd, drain while conducting (extracted) | 0.97 to 1.13, 0.55 to 0.59 V | | | pa_cal |
+| power delivered into rf_in (extracted) | 0.92 to 0.97 mW | 0.89 to 0.97 mW over the corners | | pa_cal |
 | comparator decision for 1 mV at an 8 dBm output (schematic) | 1.78 ns | 4.17 ns (ss_cold) | 4.8 ns max | decision |
-| comparator offset over envelope curvature (schematic) | 8.4 at worst (offset -2.62 to +2.01 mV, curvature 0.29 to 0.33 mV), not met | | 1 max | offset |
+| comparator offset over envelope curvature (extracted core for the envelope) | 5.8 at worst (offset -2.59 to +2.02 mV, curvature 0.40 to 0.50 mV), not met | | 1 max | offset |
 | trk minus hold for one envelope held through two windows, from empty capacitors (schematic) | 0.38 mV | 0.56 mV (ss_cold) | 1 mV max | chain_error |
-| supply to reference and bias settled (schematic) | | 886 ns (ss_cold) | 1000 ns max | bias_start |
-| output after a kick, no drive (schematic) | | 1.0 µV | 3 mV max | quiet |
-| output 50 to 80 ns after a 60 ns drive is removed (schematic) | | 2.7 µV | 3 mV max | drive_cut |
-| output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C (schematic) | | 8.40 dBm, 1.77 V | 8 dBm min, 1.95 V max | pa_cal |
-| bias drift over calibration, enabled 1000 ns after a 100 ns ramp (extracted) | 6.78 mV, all of it vcas (calibrated PAE 0.03 points under the best) | | 10 mV max | cal_ramp |
-| model output power against the transistors, largest over the eight codes (model and extracted core) | 0.21 dB (2.40 GHz), 0.19 dB (2.48 GHz) | | 1 dB max at tt | model |
-| model PAE against the transistors, largest over the eight codes (model and extracted core) | 2.04 points (2.40 GHz), 2.32 points (2.48 GHz) | | 3 points max at tt | model |
+| supply to reference and bias settled, 100 ns and 10 µs ramps (extracted) | 632 and 842 ns | 886 ns (ss_cold, 10 µs ramp) | 1000 ns max | bias_start |
+| output after a kick, no drive (extracted) | 0.35 µV | 1.7 µV (ff_cold) | 3 mV max | quiet |
+| output 50 to 80 ns after a 60 ns drive is removed (extracted) | 0.46 µV | 3.6 µV (ss_cold) | 3 mV max | drive_cut |
+| output power at ff, 1.4 V, 85 °C; nfet_01v8 stress at ss, 1.6 V, −40 °C (extracted) | | 8.51 dBm, 1.69 V | 8 dBm min, 1.95 V max | pa_cal |
+| bias drift over calibration, enabled 1000 ns after a 100 ns ramp (extracted) | 8.85 mV on vcas, 0.12 mV on vsw (calibrated PAE 0.08 points under the best) | | 10 mV max | cal_ramp |
+| model output power against the transistors, largest over the eight codes (model and extracted core) | 0.24 dB (2.40 GHz), 0.22 dB (2.48 GHz) | | 1 dB max at tt | model |
+| model PAE against the transistors, largest over the eight codes (model and extracted core) | 2.11 points (2.40 GHz), 2.45 points (2.48 GHz) | | 3 points max at tt | model |
 | codes between the model's best PAE code and the nearer end of the bank (model) | 3 (2.40 GHz), 2 (2.48 GHz) | | 1 min at tt | model_codes |
 | unknown outputs after reset | 0 | | 0 | fsm_sim |
 
-The gate swings as a lobe on a floor near -0.15 V around vsw (0.63 V at tt) and conducts for
-171°, and the drain sits at 0.52 V while the switch conducts. The drain's hump peaks at 2.2 times
-vdd rather than the class E figure of about 3, because the drain takes on mid's capacitance once
+The gate swings as a lobe on a floor near -0.07 V around vsw and conducts for 169° to 171°, and
+the drain sits at 0.55 to 0.59 V while the switch conducts (tt, extracted). The drain's hump peaks
+at 2.0 to 2.2 times vdd rather than the class E figure of about 3, because the drain takes on mid's capacitance once
 it falls to mid's level. The detector reads the envelope peak to peak behind a two-pole tap, and
 its envelope peaks within one or two codes of the best static PAE, so the calibrated code is at
-most 0.46 points of PAE under the best. The comparator decides within its strobe at every corner
-and keeps its nodes within 0.09 V of the rails, but its untrimmed offset (sigma 1.26 mV) is several
+most 0.22 points of PAE under the best at the four corners (0.41 points at ff, 1.4 V, 85 °C). The comparator decides within its strobe at every corner
+and keeps its nodes within 0.09 V of the rails, but its untrimmed offset (sigma 1.27 mV) is several
 times the envelope's curvature near the best code, so on silicon the latched code would be set
 partly by mismatch. Every MOS device is judged against the limit of its own type, and the worst
-1.8 V stress, 1.84 V at ff_cold, is on the logic's code2 output buffer. The drive must be present
+1.8 V stress, 1.86 V at ff_cold, is on the logic's code2 output buffer. The drive must be present
 when en rises. With the drive started 180 ns after en, the runs at tt and ss_hot latched the same
 codes as with the drive on at en (doc/late_drive.rst). The bank's cascode and
 step figures are in doc/bank_figures.rst and the cascode gate sweep in doc/vcas_sweep.rst. The corner crossings are in
@@ -136,13 +137,13 @@ starting vcas at the driver run's level and failing if vcas moves by more than 1
 20 ns. `model_codes` is the same bench without the static runs. `make sweep` runs model_codes at
 tt from 2.30 to 2.58 GHz and at each corner at 2.44 GHz and writes doc/sweep.rst with
 doc/model_frequency.png and doc/model_codes.png (model figures; the committed ones are from `make sweep`
-on commit bc4edbc, all 18 points ran).
+on commit 736a7ea, all 18 points ran).
 
-At tt the model lies within 0.21 dB of the transistors' output power and within 2.32 points of their
-PAE at every code (model bench, both band edges, extracted core, this commit). It is optimistic by
-0.2 to 2.3 points of PAE, most at the low codes, and its best code lies one code below the
-transistors' (4 and 2 against 5 and 3 at 2.40 and 2.48 GHz), so it is a guide to trends and not to
-the latched code. The
+At tt the model lies within 0.24 dB of the transistors' output power and within 2.45 points of their
+PAE at every code (model bench, both band edges, extracted core, CI run of commit 736a7ea). It is
+optimistic by 0.3 to 2.5 points of PAE, most at the low codes, and its best code lies one or two
+codes below the transistors' (4 and 2 against 5 and 4 at 2.40 and 2.48 GHz, where the transistors'
+codes 3 to 5 lie within 0.12 points), so it is a guide to trends and not to the latched code. The
 fit of the load network also shows that the detector's tap takes about 0.45 mW from the port (a
 1.1 kohm equivalent at the carrier), about 4% of the output.
 
@@ -189,8 +190,8 @@ signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, GNU make
 venv, and the sky130A PDK under $PDK_ROOT.
 
 The whole of CI (`.ci/run` on a clean clone, which ends in `make test`) took 24 minutes of wall time
-(1454 s) and 130 CPU-minutes (user and system) on 8 cores, on the commit before the one that
-recorded this time. pa_cal simulates 700 ns,
+(1437 s) and 123 CPU-minutes (user and system) on 8 cores, on commit 736a7ea, the commit before the
+one that recorded this time. pa_cal simulates 620 ns,
 because the calibration ends about 503 ns after enable.
 
 ## Layout of the repository
