@@ -7,7 +7,7 @@ RUN ?= build/signoff/remit.sim.pa_cal/spec/pa_cal/tt_freq_2400000000.0_temp_27.0
 # benches run python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build layout layout_png pa_cal test unit signoff saves network fsm bank sweep vcas_sweep ss_cold crossings late_drive plots clean
+.PHONY: all build layout layout_png pa_cal test unit signoff saves network fsm flow model_params datasheet bank sweep vcas_sweep ss_cold crossings late_drive plots clean
 
 all: build
 
@@ -74,6 +74,14 @@ network: build
 fsm: build
 	$(SIGNOFF) sim signoff/remit.toml fsm_sim --corner tt
 
+# the model's parameters at tt and 2.44 GHz for the logic's bench, tests/cases/model_tt_2440.params
+model_params: build layout
+	$(PYTHON) scripts/model_params.py
+
+# cal_fsm through the kit's OpenROAD flow, in signoff's run folder (build/flow when the script runs alone)
+flow: build
+	$(SIGNOFF) sim signoff/remit.toml fsm_flow --corner tt
+
 # cascode and bank figures at every corner
 bank: build
 	$(PYTHON) scripts/bank_figures.py > doc/bank_figures.rst
@@ -98,6 +106,12 @@ crossings: build
 late_drive: build
 	$(PYTHON) scripts/late_drive.py --jobs 4 > build/late_drive.rst
 	mv build/late_drive.rst doc/late_drive.rst
+
+# the datasheet's generated tables and doc/pa_cal_codes.png, from the sign-off run of a project
+# root (ROOT_RUN, after make test there)
+ROOT_RUN ?= .
+datasheet: $(PYTHON)
+	$(PYTHON) scripts/datasheet_tables.py $(ROOT_RUN)
 
 # waveforms of a pa_cal run, after make pa_cal
 plots: build

@@ -27,6 +27,7 @@ module cal_fsm (
     logic [3:0] wait_count;
     logic [4:0] step;
     logic [2:0] best;
+    logic [2:0] latched;
     logic       window_open;
     logic       trk_arm;
     logic       strobe_window;
@@ -53,6 +54,7 @@ module cal_fsm (
             done        <= 1'b0;
             step        <= 5'd0;
             best        <= RESET_CODE;
+            latched     <= RESET_CODE;
             code        <= RESET_CODE;
             hold_en     <= 1'b0;
             window_open <= 1'b0;
@@ -69,6 +71,10 @@ module cal_fsm (
                 running <= 1'b0;
                 waiting <= 1'b0;
                 done    <= 1'b0;
+
+                // an interrupted calibration gives the bank back its last calibrated code
+                if (running || waiting)
+                    code <= latched;
             end else if (!en_last) begin
                 waiting    <= 1'b1;
                 running    <= 1'b0;
@@ -104,6 +110,7 @@ module cal_fsm (
                         running <= 1'b0;
                         done    <= 1'b1;
                         code    <= best;
+                        latched <= best;
                     end else begin
                         code        <= index + 3'd1;
                         window_open <= 1'b1;

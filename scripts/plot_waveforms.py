@@ -15,7 +15,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="pa_cal run folder that holds pa_cal.raw")
     parser.add_argument("--freq", type=float, default=2.40e9)
-    parser.add_argument("--start", type=float, default=400e-9, help="first period shown, s")
+    parser.add_argument("--start", type=float, default=580e-9, help="first period shown, s")
     parser.add_argument("--output", default="doc/pa_cal_waveforms.png")
     options = parser.parse_args()
 

@@ -200,7 +200,8 @@ because the calibration ends about 503 ns after enable.
 |---|---|
 | circuits/ | one subcircuit a file |
 | rtl/ | cal_fsm |
-| benches/ | ngspice decks, the Icarus reset test, the bias block testbench in benches/blocks |
+| benches/ | ngspice decks, the self-checking Icarus testbench of cal_fsm, the bias block testbench in benches/blocks |
+| flow/ | cal_fsm's configuration and constraints for the kit's OpenROAD flow |
 | measure/ | the measurement package (raw files, PAE, windows, stress, netlist flattening) |
 | scripts/ | post-processing, the design script, command benches, plots |
 | signoff/ | the configuration, the copy of the locked limits and the pending list; signoff/crossings/ is never run by CI |
