@@ -101,7 +101,13 @@ module cal_fsm_tb #(
         real pout, pdc, pae, vd_peak;
 
         remit_model #(
-            .VT_SW(VT_SW), .BETA_SW(BETA_SW), .R_CAS(R_CAS), .G_SAT(G_SAT), .C_CODE0(C_CODE0 + shift), .C_CODE1(C_CODE1 + shift), .C_CODE2(C_CODE2 + shift), .C_CODE3(C_CODE3 + shift), .C_CODE4(C_CODE4 + shift), .C_CODE5(C_CODE5 + shift), .C_CODE6(C_CODE6 + shift), .C_CODE7(C_CODE7 + shift), .C_MID(C_MID), .V_MID(V_MID), .L_F(L_F), .R_F(R_F), .L_0(L_0), .R_0(R_0), .C_0(C_0), .C_2(C_2), .L_5(L_5), .R_5(R_5), .C_3(C_3), .R_DET(R_DET), .R_LOAD(R_LOAD), .VG0(VG0), .VG1(VG1), .PH1(PH1), .VG2(VG2), .PH2(PH2), .VG3(VG3), .PH3(PH3), .I_DRV(I_DRV), .P_IN(P_IN)
+            .VT_SW(VT_SW), .BETA_SW(BETA_SW), .R_CAS(R_CAS), .G_SAT(G_SAT),
+            .C_CODE0(C_CODE0 + shift), .C_CODE1(C_CODE1 + shift), .C_CODE2(C_CODE2 + shift),
+            .C_CODE3(C_CODE3 + shift), .C_CODE4(C_CODE4 + shift), .C_CODE5(C_CODE5 + shift),
+            .C_CODE6(C_CODE6 + shift), .C_CODE7(C_CODE7 + shift), .C_MID(C_MID), .V_MID(V_MID),
+            .L_F(L_F), .R_F(R_F), .L_0(L_0), .R_0(R_0), .C_0(C_0), .C_2(C_2), .L_5(L_5), .R_5(R_5),
+            .C_3(C_3), .R_DET(R_DET), .R_LOAD(R_LOAD), .VG0(VG0), .VG1(VG1), .PH1(PH1), .VG2(VG2),
+            .PH2(PH2), .VG3(VG3), .PH3(PH3), .I_DRV(I_DRV), .P_IN(P_IN)
         ) model (.vdd(vdd), .freq(freq), .code(model_code), .pout(pout), .pdc(pdc), .pae(pae), .vd_peak(vd_peak));
 
         initial begin

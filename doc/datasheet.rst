@@ -105,7 +105,7 @@ code 0. A reset at any time returns the logic to code 3 at once.
 Electrical characteristics
 --------------------------
 
-After calibration, on the extracted core (pa_cal, CI run of commit a95ea9d):
+After calibration, on the extracted core (pa_cal, CI run of commit 70c0b1d):
 
 =========================================  ====================  ===========================  ==========
 parameter                                  tt, 2.40 / 2.48 GHz   over the corners             limit
@@ -115,7 +115,7 @@ PAE                                        25.5 / 25.3%          21.3% (ss_hot) 
 total supply power                         36.9 / 36.8 mW        30.0 (ss_hot) to 44.4 mW     75 mW max
 power into rf_in                           0.97 / 0.92 mW        0.89 to 0.97 mW
 enable to done                             502.7 ns              502.9 ns (ss_cold)           600 ns max
-switch conduction angle                    171 / 169 degrees     168 to 171 degrees           under 180
+switch conduction angle                    171 / 169 degrees     167.5 to 170.5 degrees       under 180
 switch gate peak, floor                    1.41 V, -0.08 V       1.52 V, -0.09 V
 drain peak over vdd                        2.01 / 2.15           (judged at tt only)          2.7 min
 nfet_01v8 stress                           1.59 V                1.70 V (ff_cold)             1.95 V max
@@ -133,22 +133,25 @@ the netlist that its bench simulates, is in the generated table below (Every row
    :alt: output power and PAE of each code's window in pa_cal at every corner
 
 Output power and PAE of each code's window during calibration, every corner at 2.40 GHz (solid)
-and 2.48 GHz (dashed), extracted core (pa_cal, CI run of commit a95ea9d; scripts/datasheet_tables.py).
+and 2.48 GHz (dashed), extracted core (pa_cal, CI run of commit 70c0b1d; scripts/datasheet_tables.py).
 
 .. image:: pa_cal_waveforms.png
    :alt: switch gate, drain and output after calibration at tt
 
 Switch gate, drain and output over three periods after calibration, tt at 2.40 GHz, extracted core
-(pa_cal, CI run of commit a95ea9d; scripts/plot_waveforms.py).
+(pa_cal, CI run of commit 70c0b1d; scripts/plot_waveforms.py).
 
 
 What the calibration is worth
 -----------------------------
 
-The bank moves PAE by 0.4 to 2.2 points over its eight codes at every corner and carrier (pa_cal
-windows, extracted core), so the calibration is worth little against the reset code on this
+The bank moves PAE by 0.6 to 2.5 points over its eight codes at every corner and carrier (pa_cal
+windows, extracted core, CI run of commit 70c0b1d), so the calibration is worth little against the reset code on this
 design. After calibration PAE lies between 0.17 points under and 0.46 points over the reset code's
-window, and at most 0.22 points under the best window (table below). The calibration's use is to
+window, and at most 0.22 points under the best window (table below). Each window's PAE is measured
+over its own 40 ns while the calibration runs, and the calibrated PAE after done, so the calibrated
+figure can lie a little above the best window's. At ss_hot and 2.40 GHz code 0 gives 19.2%, under
+the 20% of the PAE row, and the calibration keeps it off that code. The calibration's use is to
 find the best code where process, temperature and the carrier move it. The best window's code
 runs from 2 to 5 over the corners and carriers, and the model puts the best code from 4 down to 0 over
 2.30 to 2.58 GHz (doc/sweep.rst, model).
@@ -165,10 +168,10 @@ Comparator offset
 The comparator's offset is not trimmed, and the specification row that weighs it against the
 envelope step between adjacent codes near the optimum is not met. Over 30 fixed-seed mismatch
 samples at tt, the offset spans -2.59 to +2.02 mV (sigma 1.27 mV) against an envelope curvature of
-0.40 to 0.50 mV, 5.8 times the curvature at worst (offset bench, CI run of commit a95ea9d, latch
+0.40 to 0.50 mV, 5.8 times the curvature at worst (offset bench, CI run of commit 70c0b1d, latch
 and detector from their schematics, envelope from the extracted core). On silicon the latched code
 would therefore be set partly by mismatch. Its cost is bounded by the bank's worth: every code lies
-within 2.2 points of PAE of the best window, and every code meets the output power row.
+within 2.5 points of PAE of the best window and gives 8.2 dBm or more.
 
 The comparator's integrator pair (250 µm² nfet_01v8_lvt a device) gives 0.49 mV by the kit's
 mismatch data. A sigma near 0.1 mV needs about 2600 µm² a device, whose gate charge the 1.5 pF track
@@ -188,10 +191,31 @@ real-number model with its parameters at tt and 2.44 GHz, and an ideal comparato
 one bank repeats the largest code so that two codes are equal. It also checks done's timing, one
 half-clock strobe a code in order, an enable that falls in window 5 and a new enable, a reset in
 window 2, and a reset held from time zero with the clock stopped. Unknown outputs are counted
-every 5 ns throughout.
+every 5 ns throughout. In the CI run of commit 70c0b1d it made its 286 checks over 11 cases with
+no failure and counted no unknown output bit. Every case latched a code of the largest envelope,
+and done rose on the 51st clock edge after en each time.
+
+========================  =======================  =============
+bank case                 largest envelope (code)  latched code
+========================  =======================  =============
+shift +240 fF             0                        0
+shift +150 fF             1                        1
+shift +90 fF              2                        2
+shift +30 fF              3                        3
+shift -60 fF              4                        4
+shift -90 fF              5                        5
+shift -150 fF             6                        6
+shift -270 fF             7                        7
+codes 3 and 4 equal       3 and 4                  4
+en falls in window 5      6                        6 (new enable)
+reset in window 2         1                        1
+========================  =======================  =============
 
 The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (scripts/fsm_flow.py,
-bench fsm_flow), timed at the slow and fast Liberty corners with a 5% derate. The slow corner is
+bench fsm_flow), timed at the slow and fast Liberty corners with a 5% derate. In the CI run of
+commit 70c0b1d the routed block (29 flip-flops, 70 by 70 µm) had a worst setup slack of
+0.16 ns, a worst hold slack of 0.24 ns and no violation after detailed routing. The setup path runs
+from cmp, which arrives 6.7 ns after the clock. The slow corner is
 ss_n40C_1v40, because at this low rail the kit's cells are slower cold than hot, and the fast corner
 is ff_100C_1v65. The figures of both benches are rows of the table below (Every row).
 
@@ -206,7 +230,7 @@ model/remit_model.sv is a real-number SystemVerilog model of the output stage. I
 power, supply power and PAE at one code, supply and carrier, with every parameter from block
 simulations at the corner modelled. At tt it lies within 0.24 dB of the transistors' output power
 and within 2.45 points of their PAE at every code, at both band edges (model bench, extracted
-core, CI run of commit a95ea9d). It is optimistic by 0.3 to 2.5 points of PAE, and its best code
+core, CI run of commit 70c0b1d). It is optimistic by 0.3 to 2.5 points of PAE, and its best code
 lies one or two codes below the transistors'.
 
 .. image:: model_frequency.png

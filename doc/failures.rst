@@ -565,3 +565,28 @@ Fix: the vcas decoupling is 72 µm a side, about 10 pF, and the bleed 18.75 µm.
 and 21.31% PAE at 2.40 GHz, cal_code is 0.61 mV at ss_cold, 2.40 GHz, and cal_ramp's drift at tt,
 2.44 GHz is 8.81 mV (10 pF with the 25 µm bleed; 6.78 mV with 14 pF), inside its 10 mV
 (signoff sim of each bench on the extracted core).
+
+An interrupted calibration left a window's code on the bank
+------------------------------------------------------------
+
+With en falling in the middle of a calibration, cal_fsm stopped and kept whatever code the window
+in progress had set, so the amplifier was left on an arbitrary code until the next enable. The
+self-checking bench showed it on the machine before the fix: en fell after window 5's strobe, the
+synchroniser passed it on once window 6 had begun, and the code stayed at 6 where the last
+calibration had latched 4 (two failed checks, the bench of benches/cal_fsm_tb.sv in Icarus).
+
+Fix: a 3-bit register keeps the code of the last finished calibration (code 3 after a reset), and
+the bank returns to it when en falls before done. The bench then makes no failed check.
+
+cal_fsm setup at the slow corner
+--------------------------------
+
+The path from cmp to best and hold_en is the longest of the logic, because cmp arrives 6.7 ns after
+the clock (2.5 ns for the strobe and 4.2 ns for the comparator's decision). With synthesis free to
+use mux2, whose select takes about 1.3 ns at ss_n40C_1v40, the routed block missed setup there by
+0.76 ns. The flow had first been given ss_100C_1v40 as its slow corner, where the same block
+showed a positive slack, because at a 1.4 V rail the kit's cells are slower cold than hot.
+
+Fix: the slow corner is ss_n40C_1v40, mux2 cells are not used (synthesis builds the enables from
+mux2i), and the ports are buffered with buf_2 rather than the flow's delay buffer. Setup slack is
+then 0.16 ns and hold slack 0.24 ns (fsm_flow).

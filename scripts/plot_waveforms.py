@@ -17,6 +17,7 @@ def main():
     parser.add_argument("--freq", type=float, default=2.40e9)
     parser.add_argument("--start", type=float, default=580e-9, help="first period shown, s")
     parser.add_argument("--output", default="doc/pa_cal_waveforms.png")
+    parser.add_argument("--netlist", default="extracted core", help="what the run simulated, for the title")
     options = parser.parse_args()
 
     import matplotlib
@@ -44,7 +45,8 @@ def main():
     drain.legend(loc="upper right", fontsize=8)
     for axis in (gate, drain):
         axis.grid(alpha=0.3)
-    figure.suptitle(f"pa_cal, schematic, {options.freq / 1e9:.2f} GHz", fontsize=9)
+    corner = os.path.basename(os.path.normpath(options.run)).split("_freq")[0]
+    figure.suptitle(f"pa_cal, {options.netlist}, {corner}, {options.freq / 1e9:.2f} GHz, after calibration", fontsize=9)
     figure.tight_layout()
     figure.savefig(options.output, dpi=80)
 

@@ -54,12 +54,14 @@ capacitance. `signoff run signoff/pa_core.toml` signs off the drawn core alone: 
 the kit's KLayout deck and in Magic's full rules, an LVS match, both core stress rows of
 core_static at codes 0 and 7 at tt, ss_hot and ff_cold (1.55 V and 2.91 V at worst, ff_cold), a planted
 layout fault caught by LVS. Its area is 15,032 µm² (pa_core.area_um2 of `signoff run
-signoff/pa_core.toml` in the CI run of commit 736a7ea, SIGNOFF PASS), about 162 by 92 µm.
+signoff/pa_core.toml` in the CI run of commit 70c0b1d, SIGNOFF PASS), about 162 by 92 µm.
 
 ![pa_core as drawn](doc/pa_core_layout.png)
 
-The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run
-signoff/remit.toml`) of commit 736a7ea, the commit before the one that recorded them. Rows marked
+The datasheet (doc/datasheet.rst) gives the pins, operating conditions, start-up order and every
+row of the specification with the netlist that its bench simulates, from the same run as the table
+below. The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run
+signoff/remit.toml`) of commit 70c0b1d, the commit before the one that recorded them. Rows marked
 "extracted" simulate the extracted core with the other cells from their schematics; rows marked
 "schematic" simulate blocks that hold no part of the core (the detector and the latch). pa_cal
 enables at 20 ns and measures after done; corners are those of the specification (tt 1.5 V 27 °C,
@@ -97,7 +99,15 @@ earlier schematic core with a 90 ohm network and 45 fF bank steps and were not r
 | model output power against the transistors, largest over the eight codes (model and extracted core) | 0.24 dB (2.40 GHz), 0.22 dB (2.48 GHz) | | 1 dB max at tt | model |
 | model PAE against the transistors, largest over the eight codes (model and extracted core) | 2.11 points (2.40 GHz), 2.45 points (2.48 GHz) | | 3 points max at tt | model |
 | codes between the model's best PAE code and the nearer end of the bank (model) | 3 (2.40 GHz), 2 (2.48 GHz) | | 1 min at tt | model_codes |
-| unknown outputs after reset | 0 | | 0 | fsm_sim |
+| failed checks of the self-checking bench of cal_fsm around the model (Icarus) | 0 of 286 | | 0 | fsm_sim |
+| unknown outputs after reset, and throughout the bench (Icarus) | 0 | | 0 | fsm_sim |
+| cal_fsm worst setup and hold slack, ss_n40C_1v40 and ff_100C_1v65, 5% derate (sky130_fd_sc_hd flow) | 0.16 ns, 0.24 ns | | 0 min | fsm_flow |
+| cal_fsm violations after detailed routing (sky130_fd_sc_hd flow) | 0 | | 0 | fsm_flow |
+
+Four planted faults, each a patch applied to a copy, are caught in that run: a switch loop
+one column short in the drawn core (LVS, signoff/pa_core.toml), the feed coil a decade too large
+(model_code_margin), the hold switch's dummy on the wrong drive (chain_error), and cal_fsm reading
+the comparator on the edge where its strobe rises (fsm_bench).
 
 The gate swings as a lobe on a floor near -0.07 V around vsw and conducts for 169° to 171°, and
 the drain sits at 0.55 to 0.59 V while the switch conducts (tt, extracted). The drain's hump peaks
@@ -140,7 +150,7 @@ doc/model_frequency.png and doc/model_codes.png (model figures; the committed on
 on commit 736a7ea, all 18 points ran).
 
 At tt the model lies within 0.24 dB of the transistors' output power and within 2.45 points of their
-PAE at every code (model bench, both band edges, extracted core, CI run of commit 736a7ea). It is
+PAE at every code (model bench, both band edges, extracted core, CI run of commit 70c0b1d). It is
 optimistic by 0.3 to 2.5 points of PAE, most at the low codes, and its best code lies one or two
 codes below the transistors' (4 and 2 against 5 and 4 at 2.40 and 2.48 GHz, where the transistors'
 codes 3 to 5 lie within 0.12 points), so it is a guide to trends and not to the latched code. The
@@ -182,17 +192,23 @@ targets: `make bank` (cascode and bank figures at every corner, doc/bank_figures
 $PYTHON_EXE), `make vcas_sweep` (output power, PAE and stress against a forced cascode gate, doc/vcas_sweep.rst),
 `make crossings` (each block's shortest bench at the corner crossings that CI leaves out, with
 signoff's verdict on every row, doc/crossings.rst), `make late_drive` (pa_cal at tt and ss_hot with
-the drive on at enable and 180 ns after it, doc/late_drive.rst).
+the drive on at enable and 180 ns after it, doc/late_drive.rst), `make fsm` (the self-checking
+bench of cal_fsm in Icarus), `make flow` (cal_fsm through the kit's OpenROAD flow),
+`make model_params` (the model's parameters at tt and 2.44 GHz for that bench,
+tests/cases/model_tt_2440.params, from one model_codes run), `make datasheet ROOT_RUN=DIR`
+(doc/datasheet_tables.rst and doc/pa_cal_codes.png from the sign-off run in the project root DIR).
 
 The project needs `signoff`, the project's sign-off tool. Its last line is its verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, GNU make, Python 3 with
-venv, and the sky130A PDK under $PDK_ROOT.
+venv, the sky130A PDK under $PDK_ROOT, and OpenROAD, Yosys, KLayout and OpenROAD-flow-scripts in
+$FLOW_HOME (/opt/orfs/flow when unset) for the logic's flow.
 
-The whole of CI (`.ci/run` on a clean clone, which ends in `make test`) took 24 minutes of wall time
-(1437 s) and 123 CPU-minutes (user and system) on 8 cores, on commit 736a7ea, the commit before the
-one that recorded this time. pa_cal simulates 620 ns,
-because the calibration ends about 503 ns after enable.
+The whole of CI (`.ci/run` on a clean clone, which ends in `make test`) took 25 minutes of wall time
+(1498 s) and 131 CPU-minutes (user 128.5, system 2.1) on 8 cores, on commit 70c0b1d, the commit
+before the one that recorded this time. pa_cal simulates 620 ns, because the calibration ends
+about 503 ns after enable. The logic's flow takes about 2.3 CPU-minutes on one thread, and its
+bench about one.
 
 ## Layout of the repository
 
