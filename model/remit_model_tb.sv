@@ -3,40 +3,7 @@
 // The model's parameters are given to this top level (iverilog -P remit_model_tb.NAME=value) and
 // passed down unchanged; the supply and carrier come as +vdd= and +freq= on vvp's command line.
 module remit_model_tb #(
-    parameter real VT_SW = 0.75,
-    parameter real BETA_SW = 1.1,
-    parameter real R_CAS = 3.2,
-    parameter real G_SAT = 0.2,
-    parameter real C_CODE0 = 1.0e-12,
-    parameter real C_CODE1 = 1.1e-12,
-    parameter real C_CODE2 = 1.2e-12,
-    parameter real C_CODE3 = 1.3e-12,
-    parameter real C_CODE4 = 1.4e-12,
-    parameter real C_CODE5 = 1.5e-12,
-    parameter real C_CODE6 = 1.6e-12,
-    parameter real C_CODE7 = 1.7e-12,
-    parameter real C_MID = 1.9e-12,
-    parameter real V_MID = 1.4,
-    parameter real L_F = 3.3e-9,
-    parameter real R_F = 5.0,
-    parameter real L_0 = 4.4e-9,
-    parameter real R_0 = 6.8,
-    parameter real C_0 = 1.1e-12,
-    parameter real C_2 = 0.8e-12,
-    parameter real L_5 = 3.4e-9,
-    parameter real R_5 = 5.3,
-    parameter real C_3 = 0.9e-12,
-    parameter real R_DET = 2000.0,
-    parameter real R_LOAD = 50.0,
-    parameter real VG0 = 0.6,
-    parameter real VG1 = 0.8,
-    parameter real PH1 = 0.0,
-    parameter real VG2 = 0.1,
-    parameter real PH2 = 0.0,
-    parameter real VG3 = 0.05,
-    parameter real PH3 = 0.0,
-    parameter real I_DRV = 5e-3,
-    parameter real P_IN = 0.9e-3
+    `include "remit_model_parameters.svh"
 ) ();
     real vdd, freq, pout, pdc, pae, vd_peak;
     logic [2:0] code;

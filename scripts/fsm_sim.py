@@ -77,7 +77,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     image = work / "cal_fsm_tb.vvp"
 
-    command = ["iverilog", "-g2012", "-Wall", "-o", str(image)]
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-o", str(image)]
     command += [f"-Pcal_fsm_tb.{name}={value:.9g}" for name, value in read_parameters(PARAMETERS).items()]
     run(command + [str(source) for source in SOURCES], work)
     log = run(["vvp", "-n", str(image)], work)

@@ -447,7 +447,7 @@ def static_figures(folder, code, freq):
 
 def run_model(folder, parameters, vdd, freq, wave_code=None):
     vvp = folder / "remit_model.vvp"
-    command = ["iverilog", "-g2012", "-o", str(vvp)]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(vvp)]
     for name, value in parameters.items():
         command.append(f"-Premit_model_tb.{name}={value:.9g}")
     command += [str(ROOT / "model" / "remit_model.sv"), str(ROOT / "model" / "remit_model_tb.sv")]
